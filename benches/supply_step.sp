@@ -1,0 +1,47 @@
+* supply_step.sp  x4 output shift from a 20 mV VDD square
+* ---------------------------------------------------------------------------
+* Four dark x4 columns see a 20 mV step (1 ns edges) at either end of the
+* 350 to 700 ns window, up and down, and hold it through the read. A fifth
+* column on a quiet supply is the reference. Every clock high level and the
+* row driver's filtered supply follow the stepped VDD.
+
+.include column.inc
+
+vref  vddref 0 {vdd}
+vup1  vddup1 0 pwl(0 {vdd} 350n {vdd} 351n {vdd+0.02})
+vdn1  vdddn1 0 pwl(0 {vdd} 350n {vdd} 351n {vdd-0.02})
+vup2  vddup2 0 pwl(0 {vdd} 700n {vdd} 701n {vdd+0.02})
+vdn2  vdddn2 0 pwl(0 {vdd} 700n {vdd} 701n {vdd-0.02})
+
+xref vddref outref column range4=1
+xup1 vddup1 outup1 column range4=1
+xdn1 vdddn1 outdn1 column range4=1
+xup2 vddup2 outup2 column range4=1
+xdn2 vdddn2 outdn2 column range4=1
+
+.control
+set num_threads=1
+save v(outref) v(outup1) v(outdn1) v(outup2) v(outdn2)
+tran 0.1n 950n 0 0.5n
+meas tran oref avg v(outref) from=880n to=920n
+meas tran oup1 avg v(outup1) from=880n to=920n
+meas tran odn1 avg v(outdn1) from=880n to=920n
+meas tran oup2 avg v(outup2) from=880n to=920n
+meas tran odn2 avg v(outdn2) from=880n to=920n
+let shifts = vector(4)
+let shifts[0] = 1000 * abs(oup1 - oref)
+let shifts[1] = 1000 * abs(odn1 - oref)
+let shifts[2] = 1000 * abs(oup2 - oref)
+let shifts[3] = 1000 * abs(odn2 - oref)
+let worst = vecmax(shifts)
+echo "output_shift_mv = $&worst"
+let s350u = 1000 * (oup1 - oref)
+let s350d = 1000 * (odn1 - oref)
+let s700u = 1000 * (oup2 - oref)
+let s700d = 1000 * (odn2 - oref)
+echo "shift_350_up_mv = $&s350u"
+echo "shift_350_down_mv = $&s350d"
+echo "shift_700_up_mv = $&s700u"
+echo "shift_700_down_mv = $&s700d"
+.endc
+.end

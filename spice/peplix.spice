@@ -1,0 +1,25 @@
+* ---------------------------------------------------------------------------
+* peplix.spice  PEPLIX column top level
+* ---------------------------------------------------------------------------
+* The selected pixel drives the column line; the other 63 rows of the column
+* are present only as the estimated load on col.
+
+.subckt peplix vdd vss pd gate gate_b rst_b sel shr shs gain4 vcm iref out
+
+* bias and rails
+xbias  vdd vss iref vbn vbnc vbp vbpc  bias
+xrail  vdd vss vpix                    rail
+
+* selected pixel
+xpixel vdd vpix vss pd gate gate_b rst_b sel col  pixel
+
+* column line
+xload  col vbn vss  column_load
+* estimated wire load: 63 unselected row-select junctions (about 2 fF each)
+* and 1.2 mm of metal 1 column line at about 0.3 fF/um
+ccol   col vss 0.5p
+
+* readout
+xpga   vdd vss col shr shs gain4 vcm vbn vbnc vbp vbpc out  pga
+
+.ends peplix
