@@ -1,8 +1,8 @@
 * light_pulse.sp  drain rejection of light before the gate
 * ---------------------------------------------------------------------------
 * The same 1 ns pulse lands inside the gate and ending 2 ns before the gate
-* opens (gate_b falls at 312.5 ns). leak_pct is the early pulse's output above
-* dark as a share of the in-gate output.
+* opens (gate_b falls at 312.5 ns). leak_pct is the early pulse's output
+* difference from dark, either sign, as a share of the in-gate output.
 
 .include column.inc
 
@@ -20,7 +20,7 @@ meas tran od avg v(outd) from=880n to=920n
 meas tran oi avg v(outi) from=880n to=920n
 meas tran oe avg v(oute) from=880n to=920n
 if (oi - od) > 0.05
-  let leak = 100 * (oe - od) / (oi - od)
+  let leak = 100 * abs(oe - od) / (oi - od)
   echo "leak_pct = $&leak"
 else
   echo "light_pulse: the in-gate pulse gave no output"

@@ -15,9 +15,9 @@ xpixel vdd vpix vss pd gate gate_b rst_b sel col  pixel
 
 * column line
 xload  col vbn vss  column_load
-* estimated wire load: 63 unselected row-select junctions (about 2 fF each)
-* and 1.2 mm of metal 1 column line at about 0.3 fF/um
-ccol   col vss 0.5p
+* estimated wire load: 63 unselected row selects at about 10 fF each
+* (16 um junction and gate overlap) and 1.2 mm of metal 1 at 0.3 fF/um
+ccol   col vss 1p
 
 * readout
 xpga   vdd vss col shr shs gain4 vcm vbn vbnc vbp vbpc out  pga

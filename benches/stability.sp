@@ -1,0 +1,103 @@
+PGA loop gain by Tian's method in its four feedback configurations
+* ---------------------------------------------------------------------------
+* stability.sp  phase margin of the PGA amplifier loop
+* ---------------------------------------------------------------------------
+* Four whole columns, each held static in one configuration, with the pixel
+* selected and its storage node held by the storage reset.
+
+.include photodiode.inc
+.include ../spice/peplix.spice
+
+* ---- supplies and references ----------------------------------------------
+Vdd    vdd   0     dc {vdd}
+Vcmsrc vcmsrc 0    dc 0.6
+Rcm    vcmsrc vcm  100
+Iref1  vdd   iref_xreset dc 10u
+Iref2  vdd   iref_xx1    dc 10u
+Iref3  vdd   iref_xx4    dc 10u
+Iref4  vdd   iref_xhold  dc 10u
+
+* ---- static control levels ---------------------------------------------------
+Vhigh  highsrc 0   dc {vdd}
+Rhigh  highsrc high 100
+Vlow   lowsrc 0    dc 0
+Rlow   lowsrc low  100
+
+* Outside reset the reset switch gate is held just above threshold by a
+* replica of that switch carrying 20 nA from vcm, not at 0 V. Its conduction
+* of about a megohm gives the otherwise floating vg a DC operating point
+* against the input gate leakage, with a feedback pole near 20 kHz, far below
+* the loop's unity-gain frequency.
+Irep   vdd   weak  dc 20n
+XREP   weak  weak  vcm   0     sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* ---- columns ---------------------------------------------------------------
+*                        pd        gate gate_b rst_b sel shr  shs  gain4
+Xxreset vdd 0 pd_xreset low  high   low   high high high high vcm iref_xreset out_xreset peplix
+Xxx1    vdd 0 pd_xx1    low  high   low   high weak high low  vcm iref_xx1    out_xx1    peplix
+Xxx4    vdd 0 pd_xx4    low  high   low   high weak high high vcm iref_xx4    out_xx4    peplix
+Xxhold  vdd 0 pd_xhold  low  high   low   high weak low  high vcm iref_xhold  out_xhold  peplix
+XPDreset pd_xreset 0 photodiode
+XPDx1    pd_xx1    0 photodiode
+XPDx4    pd_xx4    0 photodiode
+XPDhold  pd_xhold  0 photodiode
+Cout_xreset  out_xreset  0     1p
+Cout_xx1  out_xx1  0     1p
+Cout_xx4  out_xx4  0     1p
+Cout_xhold  out_xhold  0     1p
+
+* ---- current injection at out ----------------------------------------------
+Iinj_xreset 0     out_xreset  dc 0 ac 0
+Iinj_xx1 0     out_xx1  dc 0 ac 0
+Iinj_xx4 0     out_xx4  dc 0 ac 0
+Iinj_xhold 0     out_xhold  dc 0 ac 0
+
+.control
+set num_threads=1
+
+* Tian's method: a voltage run (Vloop at 1) and a current run (injection at
+* 1) per configuration, combined as T = (Tv Ti - 1) / (Tv + Ti + 2).
+foreach inst xreset xx1 xx4 xhold
+  alter @v.x{$inst}.xpga.vloop[acmag] = 1
+  ac dec 40 1e3 3e9
+  let vout = v(out_{$inst})
+  let tv = -(vout + 1) / vout
+  set vplot = $curplot
+  alter @v.x{$inst}.xpga.vloop[acmag] = 0
+  alter @iinj_{$inst}[acmag] = 1
+  ac dec 40 1e3 3e9
+  let ia = i(v.x{$inst}.xpga.vloop)
+  let ti = -ia / (ia + 1)
+  let tv = {$vplot}.tv
+  let loop = (tv * ti - 1) / (tv + ti + 2)
+  let loopdb = db(loop)
+  let loopdeg = 180 / pi * cph(loop)
+  alter @iinj_{$inst}[acmag] = 0
+
+  let ugf = -999
+  let phase = -999
+  meas ac ugf when loopdb=0 fall=last
+  meas ac phase find loopdeg at=ugf
+  let pm = 180 + phase
+  let ugfmhz = ugf / 1e6
+  set pm_{$inst} = "$&pm"
+  set ugf_{$inst} = "$&ugfmhz"
+end
+
+echo "pm_reset = $pm_xreset"
+echo "pm_x1 = $pm_xx1"
+echo "pm_x4 = $pm_xx4"
+echo "pm_hold = $pm_xhold"
+echo "ugf_reset_mhz = $ugf_xreset"
+echo "ugf_x1_mhz = $ugf_xx1"
+echo "ugf_x4_mhz = $ugf_xx4"
+echo "ugf_hold_mhz = $ugf_xhold"
+let margins = vector(4)
+let margins[0] = $pm_xreset
+let margins[1] = $pm_xx1
+let margins[2] = $pm_xx4
+let margins[3] = $pm_xhold
+let phase_margin_deg = vecmin(margins)
+echo "phase_margin_deg = $&phase_margin_deg"
+.endc
+.end

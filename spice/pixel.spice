@@ -1,0 +1,32 @@
+* ---------------------------------------------------------------------------
+* pixel.spice  gated five-transistor pixel with MIM storage
+* ---------------------------------------------------------------------------
+
+.subckt pixel vdd vpix vss pd gate gate_b rst_b sel col
+
+* photodiode drain
+* 2.1 kohm at ss_cold gives Ron x C_pd near 0.09 ns against 0.15 ns.
+XMD      pd     gate    vdd    vdd  sky130_fd_pr__pfet_01v8      w=2    l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* gate switch and storage reset
+* Both share one storage-side diffusion (0.84 x 0.29 um), so its area and
+* outer perimeter are split between the two instances. Standard PMOS keeps
+* the off leakage into the held node near 3 pA/um, where lvt leaks 0.5 nA/um.
+XMG      store  gate_b  pd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15  ad=0.122 as=0.244 pd=1.13  ps=2.26
+XMR      store  rst_b   vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15  ad=0.122 as=0.244 pd=1.13  ps=2.26
+
+* storage capacitor
+XCS      store  vss     sky130_fd_pr__cap_mim_m3_1  w=8.5 l=8.5
+
+* source follower
+* gm/ID near 8.7 at L 1 (nfet_01v8_lvt table, 6.25 A/m at 25 uA). A wider,
+* weakly inverted follower would leave the row select at its threshold near
+* the reset level, so its drop and the column gain would follow the signal.
+XMF      vpix   store   follow vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=1            ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* row select
+* Triode at about 0.15 V of overdrive at the ss_cold reset level. The column
+* side is the shared middle diffusion to keep the unselected load on col small.
+XMS      follow sel     col    vss  sky130_fd_pr__nfet_01v8_lvt  w=16   l=0.15  nf=2   ad=4.64  as=4.64  pd=33.16 ps=17.16
+
+.ends pixel
