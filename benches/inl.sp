@@ -1,34 +1,37 @@
 * inl.sp  linearity of both ranges from the column line
 * ---------------------------------------------------------------------------
-* Nine light levels per range span a 0.5 V output swing from dark. Each
-* frame prints its column step at the sample instants and its output, and
-* inl.py fits the line.
+* Nine light levels per range span a 0.5 V output swing from dark. A first
+* run scales the levels to that swing at this corner. Each frame then prints
+* its column step at the sample instants and its output, and inl.py fits the
+* line.
 
 .include column.inc
 
 vdd vdd 0 {vdd}
 
-* x4, 28 uA for 1 ns is about full scale
-xl4_0 vdd o4_0 column range4=1 ip=0     tp=316n
-xl4_1 vdd o4_1 column range4=1 ip=3.5u  tp=316n
-xl4_2 vdd o4_2 column range4=1 ip=7u    tp=316n
-xl4_3 vdd o4_3 column range4=1 ip=10.5u tp=316n
-xl4_4 vdd o4_4 column range4=1 ip=14u   tp=316n
-xl4_5 vdd o4_5 column range4=1 ip=17.5u tp=316n
-xl4_6 vdd o4_6 column range4=1 ip=21u   tp=316n
-xl4_7 vdd o4_7 column range4=1 ip=24.5u tp=316n
-xl4_8 vdd o4_8 column range4=1 ip=28u   tp=316n
+* x4
+.param full4=40u
+xl4_0 vdd o4_0 column range4=1 ip={full4*0/8} tp=316n
+xl4_1 vdd o4_1 column range4=1 ip={full4*1/8} tp=316n
+xl4_2 vdd o4_2 column range4=1 ip={full4*2/8} tp=316n
+xl4_3 vdd o4_3 column range4=1 ip={full4*3/8} tp=316n
+xl4_4 vdd o4_4 column range4=1 ip={full4*4/8} tp=316n
+xl4_5 vdd o4_5 column range4=1 ip={full4*5/8} tp=316n
+xl4_6 vdd o4_6 column range4=1 ip={full4*6/8} tp=316n
+xl4_7 vdd o4_7 column range4=1 ip={full4*7/8} tp=316n
+xl4_8 vdd o4_8 column range4=1 ip={full4*8/8} tp=316n
 
-* x1, four times the charge
-xl1_0 vdd o1_0 column range4=0 ip=0     tp=316n
-xl1_1 vdd o1_1 column range4=0 ip=14u   tp=316n
-xl1_2 vdd o1_2 column range4=0 ip=28u   tp=316n
-xl1_3 vdd o1_3 column range4=0 ip=42u   tp=316n
-xl1_4 vdd o1_4 column range4=0 ip=56u   tp=316n
-xl1_5 vdd o1_5 column range4=0 ip=70u   tp=316n
-xl1_6 vdd o1_6 column range4=0 ip=84u   tp=316n
-xl1_7 vdd o1_7 column range4=0 ip=98u   tp=316n
-xl1_8 vdd o1_8 column range4=0 ip=112u  tp=316n
+* x1
+.param full1=160u
+xl1_0 vdd o1_0 column range4=0 ip={full1*0/8} tp=316n
+xl1_1 vdd o1_1 column range4=0 ip={full1*1/8} tp=316n
+xl1_2 vdd o1_2 column range4=0 ip={full1*2/8} tp=316n
+xl1_3 vdd o1_3 column range4=0 ip={full1*3/8} tp=316n
+xl1_4 vdd o1_4 column range4=0 ip={full1*4/8} tp=316n
+xl1_5 vdd o1_5 column range4=0 ip={full1*5/8} tp=316n
+xl1_6 vdd o1_6 column range4=0 ip={full1*6/8} tp=316n
+xl1_7 vdd o1_7 column range4=0 ip={full1*7/8} tp=316n
+xl1_8 vdd o1_8 column range4=0 ip={full1*8/8} tp=316n
 
 .control
 set num_threads=1
@@ -38,8 +41,21 @@ save o4_0 o4_1 o4_2 o4_3 o4_4 o4_5 o4_6 o4_7 o4_8
 + xl4_5.xtop.col xl4_6.xtop.col xl4_7.xtop.col xl4_8.xtop.col
 + xl1_0.xtop.col xl1_1.xtop.col xl1_2.xtop.col xl1_3.xtop.col xl1_4.xtop.col
 + xl1_5.xtop.col xl1_6.xtop.col xl1_7.xtop.col xl1_8.xtop.col
-tran 0.1n 950n 0 0.5n
 
+* scale both ranges to a 0.5 V swing
+tran 0.1n 950n 0 0.5n
+meas tran low4 avg v(o4_0) from=880n to=920n
+meas tran high4 avg v(o4_8) from=880n to=920n
+meas tran low1 avg v(o1_0) from=880n to=920n
+meas tran high1 avg v(o1_8) from=880n to=920n
+let full4 = 40u * 0.5 / (high4 - low4)
+let full1 = 160u * 0.5 / (high1 - low1)
+alterparam full4 = $&full4
+alterparam full1 = $&full1
+reset
+unlet low4 high4 low1 high1
+
+tran 0.1n 950n 0 0.5n
 foreach range 4 1
   foreach level 0 1 2 3 4 5 6 7 8
     meas tran reset find v(xl{$range}_{$level}.xtop.col) at=300.5n

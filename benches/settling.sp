@@ -1,18 +1,29 @@
 * settling.sp  x4 output settling after a full-scale light pulse
 * ---------------------------------------------------------------------------
-* A 1 ns pulse inside the gate steps out by about 0.5 V. settle_ns runs from
-* the pulse start to the last exit from 0.5 mV of the value just before the
-* signal sample.
+* A 1 ns pulse inside the gate steps out by 0.5 V. A first run scales the
+* pulse to that step at this corner. settle_ns runs from the pulse start to
+* the last exit from 0.5 mV of the value just before the signal sample.
 
 .include column.inc
 
 vdd vdd 0 {vdd}
 
-xfull vdd out column range4=1 ip=28u tp=316n
+xfull vdd out column range4=1 ip={light} tp=316n
+.param light=35u
 
 .control
 set num_threads=1
 save v(out)
+
+* scale the pulse to a 0.5 V step
+tran 0.05n 760n 0 0.2n
+meas tran final find v(out) at=749n
+meas tran start find v(out) at=315n
+let light = 35u * 0.5 / (final - start)
+alterparam light = $&light
+reset
+unlet final start
+
 tran 0.05n 760n 0 0.2n
 meas tran final find v(out) at=749n
 meas tran start find v(out) at=315n

@@ -20,8 +20,8 @@ XDGN   gain1 gain4 vss   vss   sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 
 * Sized from its injection at the signal sample rather than its resistance.
 * The halves carry similar channel charge, so the signal-dependent parts of
 * their injection cancel over the middle of the column range.
-XSIN   col   shs   input vss   sky130_fd_pr__nfet_01v8_lvt w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 630 ohm at 0.45 V at ss_cold, carries the bottom of the range
-XSIP   col   shs_b input vdd   sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ minimum lvt L, gate at most 2.1 kohm over 0.4 to 1.0 V at ss_cold
+XSIN   col   shs   input vss   sky130_fd_pr__nfet_01v8_lvt w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ carries the bottom of the column range
+XSIP   col   shs_b input vdd   sky130_fd_pr__pfet_01v8_lvt w=16  l=0.35 ad=4.64  as=4.64  pd=32.58 ps=32.58  $ minimum lvt L, carries the top of the range, widened for column settling
 
 * ---------------------------------------------------------------------------
 * capacitor array, 196 um2 MIM units, top plates on vg

@@ -19,10 +19,11 @@ XMR      store  rst_b   vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15  
 XCS      store  vss     sky130_fd_pr__cap_mim_m3_1  w=8.5 l=8.5
 
 * source follower
-* gm/ID near 8.7 at L 1 (nfet_01v8_lvt table, 6.25 A/m at 25 uA). A wider,
+* gm/ID near 8.4 at L 0.5 (nfet_01v8_lvt table, 13.3 A/m at 40 uA). A wider,
 * weakly inverted follower would leave the row select at its threshold near
 * the reset level, so its drop and the column gain would follow the signal.
-XMF      vpix   store   follow vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=1            ad=1.16  as=1.16  pd=8.58  ps=8.58
+* L 0.5 keeps gm for column settling at that Vgs.
+XMF      vpix   store   follow vss  sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.5          ad=0.87  as=0.87  pd=6.58  ps=6.58
 
 * row select
 * Triode at about 0.15 V of overdrive at the ss_cold reset level. The column
