@@ -6,13 +6,16 @@ CONFIG  := signoff/peplix.toml
 CORNER  ?= tt
 CORNERS := tt ss_hot ff_cold ss_cold
 
-.PHONY: all gmid test frame sim signoff review review-vpix review-ron review-ota pending
+.PHONY: all gmid gmid-build test frame sim signoff review review-vpix review-ron review-ota pending
 
 all: test
 
-# sizing tables
+# sizing tables: committed under sizing/tables, rebuilt for sign-off under build/tables
 gmid:
 	$(PYTHON) sizing/gmid.py
+
+gmid-build:
+	$(PYTHON) sizing/gmid.py --out build/tables
 
 # unit tests of the measurement code
 test:
@@ -26,7 +29,7 @@ frame:
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff:
+signoff: gmid-build
 	signoff run $(CONFIG)
 
 pending:

@@ -9,19 +9,8 @@ Vsupply vdd  vddota dc 0
 Vcm    vcm   0     dc 0.6
 
 * ---- bias lines -----------------------------------------------------------
-* Diode-connected references at the shared contract densities stand in for
-* the bias cell. The cascode references sit on a 0.25 V source above ground
-* and a 0.3 V drop below vdd, the sink and source drain levels they hold.
-Ibn    vdd   vbn   dc 10u
-XRN    vbn   vbn   0     0     sky130_fd_pr__nfet_01v8     w=4 l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Vncsrc ncsrc 0     dc 0.25
-Ibnc   vdd   vbnc  dc 10u
-XRNC   vbnc  vbnc  ncsrc 0     sky130_fd_pr__nfet_01v8     w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Ibp    vbp   0     dc 10u
-XRP    vbp   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=8 l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
-Vpcsrc vdd   pcsrc dc 0.3
-Ibpc   vbpc  0     dc 10u
-XRPC   vbpc  vbpc  pcsrc vdd   sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Iref   vdd   iref  dc 10u
+XBIAS  vdd 0 iref vbn vbnc vbp vbpc bias
 
 * ---- amplifier under test -------------------------------------------------
 XOTA   vddota 0 vcm inn out vbn vbnc vbp vbpc ota

@@ -17,19 +17,17 @@ Xrail  vdd vss vpix                              rail
 Xpixel vdd vpix vss pd gate gate_b rst_b sel col pixel
 Xpd    pd vss photodiode i0={fluorescence} tau=4.3n t0=310n ibg=2p ip={light} tp={tlight} wp=1n
 
-* column load
-* Bench stand-in for the column_load cell: a 10:1 mirror of nfet_01v8 at L 1
-* and 2.5 uA/um from a bench reference, as the bias block will set it.
-Iref    vdd bench_vbn 2.5u
-XMref   bench_vbn bench_vbn vss vss sky130_fd_pr__nfet_01v8 w=1  l=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMload  col       bench_vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9  as=2.9  pd=20.58 ps=20.58
+* column load on the real bias
+Iref    vdd iref 10u
+Xbias   vdd vss iref vbn vbnc vbp vbpc bias
+Xload   col vbn vss column_load
 
 * column line load
-* estimated wire load: 63 unselected pixels on the column line
-Ccolumn col vss 0.5p
-* Bench stand-in for the PGA input: Cin (3.6 pF) through the input switch,
+* estimated wire load: 63 unselected pixels and the column metal
+Ccolumn col vss 1p
+* Bench stand-in for the PGA input: Cin (3.2 pF) through the input switch,
 * held at the common-mode level.
-Cpga    col pga_bottom 3.6p
+Cpga    col pga_bottom 3.2p
 Vpga    pga_bottom 0 0.6
 
 * frame clocks

@@ -19,12 +19,12 @@ Vvg    vgref 0     dc 0.6
 Vvgd   vgdrv 0     dc 0.6
 
 * ---- input transmission gate --------------------------------------------------
-XSIN   level vdd   tgin  0     sky130_fd_pr__nfet_01v8_lvt w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XSIP   level 0     tgin  vdd   sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XSIN   level vdd   tgin  0     sky130_fd_pr__nfet_01v8_lvt w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XSIP   level 0     tgin  vdd   sky130_fd_pr__pfet_01v8_lvt w=16  l=0.35 ad=4.64  as=4.64  pd=32.58 ps=32.58
 
 * ---- input halves alone -------------------------------------------------------
-XHN    level vdd   nin   0     sky130_fd_pr__nfet_01v8_lvt w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XHP    level 0     pin   vdd   sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XHN    level vdd   nin   0     sky130_fd_pr__nfet_01v8_lvt w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
+XHP    level 0     pin   vdd   sky130_fd_pr__pfet_01v8_lvt w=16  l=0.35 ad=4.64  as=4.64  pd=32.58 ps=32.58
 
 * ---- x1 bottom-plate gate at out ---------------------------------------------
 XSXBN  level vdd   tgout 0     sky130_fd_pr__nfet_01v8_lvt w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58

@@ -91,7 +91,10 @@ def parse_sweep(path, lengths):
     for row in rows[1:]:
         if len(row) != expected:
             raise SweepError(f"{path}: a row with {len(row)} columns")
-        values = [float(item) for item in row]
+        try:
+            values = [float(item) for item in row]
+        except ValueError as error:
+            raise SweepError(f"{path}: unreadable row {row}") from error
         vgs = abs(values[0])
         for index, length in enumerate(lengths):
             current, gm, gds, cgg = values[1 + 4 * index: 5 + 4 * index]
