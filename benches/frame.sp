@@ -13,8 +13,9 @@ xn2 vdd out2 column range4=1 topen=317.5n i0=5.4u
 
 .control
 set num_threads=1
-save v(out0) v(out1) v(out2)
+save v(out0) v(out1) v(out2) v(xn1.xtop.col) v(xn2.xtop.col)
 tran 0.1n 950n 0 0.5n
+wrdata frame_waves.txt v(out0) v(out1) v(out2) v(xn1.xtop.col) v(xn2.xtop.col)
 
 * read in the next-stage window
 meas tran n0 avg v(out0) from=880n to=920n

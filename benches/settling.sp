@@ -27,6 +27,7 @@ unlet final start
 tran 0.05n 760n 0 0.2n
 meas tran final find v(out) at=749n
 meas tran start find v(out) at=315n
+wrdata settling_waves.txt v(out)
 let band = abs(v(out) - final)
 meas tran tlast when band=0.5m cross=last from=316n to=749n
 let settle = (tlast - 316n) * 1e9

@@ -116,9 +116,10 @@ whose logs land in ``build/review`` and whose results are listed in section 3.
      - With sel's high level on VDD, a 20 mV step changes the row select's
        triode drop between the samples, which CDS cannot cancel.
      - serious
-     - sel comes from a row driver on an RC-filtered supply, and every other
-       control input follows the stepped VDD in supply_step.
-     - supply_step
+     - sel comes from a row driver on an RC-filtered supply (an integration
+       rule of the column), and every other control input follows the
+       stepped VDD in supply_step.
+     - supply_step at every corner
    * - C2
      - A 10 fF out-to-vg parasitic in the drawn array lowers the x4 gain by
        about 1.2% while every schematic row passes.
@@ -127,3 +128,93 @@ whose logs land in ``build/review`` and whose results are listed in section 3.
        extracted netlist in both ranges at every corner, gated at 1% less the
        3-sigma mismatch allowance.
      - not built yet: listed in signoff/pending with the PGA layout
+
+Findings C1 and C2 came from a second reading of the plan. C1 held: with the
+row driver moved to the raw supply, supply_step gave 5.2 mV at tt, 6.5 mV at
+ss_hot and ss_cold against 1 mV (schematic, one run outside CI). With the
+filtered row driver the worst is 0.39 mV. C2 cannot be run until the PGA is
+drawn.
+
+2. Simulation time
+------------------
+
+One frame testbench (three columns over 1 us) takes about 5 s at tt. The
+whole ``signoff run signoff/peplix.toml`` runs about 350 one-microsecond
+frames over the four corners, the 30 mismatch samples and the planted fault,
+in 2.5 to 3.5 minutes on 8 cores (about 13 CPU minutes), against the 30
+minute budget of CI.
+
+3. Review runs
+--------------
+
+The review runs below were made on the schematic with ``signoff sim`` through
+the make targets named. Misses are listed in signoff/pending.
+
+The vpix power-up run (``make review-vpix``, finding R1) starts the whole
+column from zero with a 1 us supply ramp and reports when vpix stays within
+5 mV of its final value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vpix settling (us)
+     - vpix final (V)
+     - col final (V)
+   * - tt
+     - 41.4
+     - 1.269
+     - 0.918
+   * - ss_hot
+     - 52.6
+     - 1.166
+     - 0.815
+   * - ff_cold
+     - 28.5
+     - 1.376
+     - 1.023
+   * - ss_cold
+     - 60.2
+     - 1.151
+     - 0.801
+
+The bias and the PGA come up with the column in every corner (out settles at
+vcm). vpix settles later than the 50 us of the plan at ss_hot and ss_cold,
+and at ss_cold it sits 90 mV above the 1.06 V that keeps the follower
+saturated at the reset level.
+
+The switch run (``make review-ron``, finding R2) sweeps copies of the PGA
+switches over the column range at ss_cold. The input transmission gate peaks
+at 0.97 kohm at 0.91 V, where its NMOS half is at 9.1 kohm and its PMOS half
+at 1.0 kohm. The output transmission gate peaks at 2.05 kohm at 1.0 V and the
+reset switch is 566 ohm.
+
+The OTA run (``make review-ota``, findings R3, R4 and R14) holds the OTA in a
+DC servo on the real bias cell and reads its open-loop gain at outputs of
+0.54, 0.85 and 1.16 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain at 0.54 / 0.85 / 1.16 V (dB)
+     - Unity-gain frequency (MHz)
+     - Supply current (uA)
+   * - tt
+     - 60.9 / 66.0 / 64.8
+     - 73.5
+     - 133.8
+   * - ss_hot
+     - 57.1 / 65.6 / 60.1
+     - 70.4
+     - 134.4
+   * - ss_cold
+     - 62.0 / 66.6 / 63.6
+     - 79.3
+     - 132.8
+
+The input pair keeps the loop alive at ss_cold, so R3 holds fixed. The gain
+falls below the 68 dB line of the gain budget at both ends of the swing at
+every corner run. The finite-gain error this leaves is inside the measured
+gain rows (at most 0.48% at any corner), so the rows are met, and the
+shortfall stays listed in signoff/pending.

@@ -21,12 +21,26 @@ from the schematic.
      - Fix
    * - frame at tt gave a lifetime of 3.79 ns against 4.3 ns, with the
        storage node itself giving 4.29 ns
-     - The wide, weakly inverted SF put the column at 1.04 V, so the row
-       select sat at its threshold at the dark level. Its drop fell from
+     - The wide, weakly inverted SF (16/1) put the column at 1.04 V, so the
+       row select sat at its threshold at the dark level. Its drop fell from
        43 mV dark to 23 mV lit, and the column gain moved from 0.51 to 0.59
        with the signal.
-     - Narrower SF in moderate inversion and a wider row select, so the
-       select keeps its overdrive at the reset level.
+     - SF narrowed into moderate inversion and the row select widened to
+       16/0.15, so the select keeps its overdrive at the reset level. A
+       64 um row select alone gave 4.25 ns, at four times the column load.
+   * - supply_step gave 1.52 mV at tt with that first pixel, at the 350 ns
+       edge
+     - Not separated. It fell to 0.44 mV with the narrower SF and wider row
+       select made for the frame failure.
+     - None beyond that change. The worst is now 0.39 mV.
+   * - settling_x4 missed at ss_hot (282.8 ns) and ss_cold (254.7 ns) with
+       a 4/1 SF at 25 uA
+     - The column pole, C_col (1/(gm + gmb) + R_sel + R_in), reached a time
+       constant near 37 ns at ss_hot. A wider SF fixed it but brought the
+       lifetime at tt to 4.177 ns, 0.1% inside its limit.
+     - SF 3/0.5 at 40 uA and the input transmission gate doubled (4/0.15
+       and 16/0.35). Settling is 222.9 ns at ss_hot and the lifetime 4.238
+       ns at tt, at 15 uA more supply current.
    * - Bias lines settled at 1 nA in every device
      - iref was tied to vbnc through a zero-ohm resistor, which ngspice set
        to 1e-12 ohm.
@@ -80,6 +94,19 @@ from the schematic.
        rail in the operating point.
      - shr is held just inside conduction by a replica of the reset switch,
        about a megohm, whose pole sits far below the CDS band.
+   * - light_pulse could report a leak just below zero (-0.0002%)
+     - Numerical difference of two equal outputs, which a lone maximum
+       would pass only by its sign.
+     - The leak is taken as the magnitude of the difference from dark.
+   * - INL and settling ran with output swings of 0.43 to 0.56 V over the
+       corners
+     - Fixed light levels, while the charge-to-output gain moves with the
+       corner.
+     - A first run at each corner scales the light to a 0.5 V swing or step.
+   * - supply_step passed only because sel came from a fixed source
+     - With the row driver on the raw supply the shift was 5.2 to 6.5 mV.
+     - The row driver sits on a 10 us filtered supply in every testbench,
+       and that is an integration rule of the column.
    * - stability found no unity-gain crossing at ss_cold in the x1, x4 and
        hold configurations
      - The same floating vg, pulled to 0.53 V by switch leakage, put out at
