@@ -103,8 +103,10 @@ from the schematic.
      - Fixed light levels, while the charge-to-output gain moves with the
        corner.
      - A first run at each corner scales the light to a 0.5 V swing or step.
-   * - supply_step passed only because sel came from a fixed source
-     - With the row driver on the raw supply the shift was 5.2 to 6.5 mV.
+   * - supply_step gave 5.2 to 6.5 mV with the row driver of sel on the
+       raw supply
+     - The row select works in triode, so its drop follows sel's high level
+       between the two samples.
      - The row driver sits on a 10 us filtered supply in every testbench,
        and that is an integration rule of the column.
    * - stability found no unity-gain crossing at ss_cold in the x1, x4 and
