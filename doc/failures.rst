@@ -64,8 +64,13 @@ from the schematic.
        the 68 dB of the gain budget
      - The contract's 0.5 um cascodes sit near saturation at the swing ends
        (NMOS gm/gds near 41 at a 0.54 V output, lvt PMOS 21 to 25).
-     - Not fixed in this cut. The gain and INL rows are met with it, and the
-       shortfall is listed as a review-run result.
+     - Not fixed in this cut. Cascodes at L 1 um (NMOS 8/1, lvt PMOS 20/1)
+       raised the gain by 4 to 5 dB at mid and top swing but lost 0.6 dB at
+       0.54 V at ss_hot, where the sink drain sits at 0.30 V. They also
+       stretched settling at ss_hot from 222.9 to 238.0 ns, cut the worst
+       phase margin from 63.2 to 61.6 degrees and moved no gain error
+       inward, so the 0.5 um cascodes were kept. The gain and INL rows are
+       met, and the shortfall stays in signoff/pending.
    * - Input transmission gate reached 7.1 kohm at 0.98 V at ss_cold
      - PMOS half at W 2 um.
      - W 8 um, 2.1 kohm, settling from 212 to 187 ns in the PGA bench.
