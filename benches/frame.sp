@@ -1,3 +1,5 @@
+PEPLIX frame testbench: RLD lifetime from three x4 frames
+* ---------------------------------------------------------------------------
 * frame.sp  three gated frames and their RLD lifetime
 * ---------------------------------------------------------------------------
 * N0 has no fluorescence, N1 and N2 open their gates dT = 5 ns apart. The

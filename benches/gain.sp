@@ -1,3 +1,5 @@
+PEPLIX gain testbench: CDS gain of both ranges
+* ---------------------------------------------------------------------------
 * gain.sp  CDS gain of both ranges against the column line
 * ---------------------------------------------------------------------------
 * Each range runs a dark frame and then a half-scale frame, lit by a 1 ns

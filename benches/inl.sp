@@ -1,3 +1,5 @@
+PEPLIX INL testbench: nine levels in each range
+* ---------------------------------------------------------------------------
 * inl.sp  linearity of both ranges from the column line
 * ---------------------------------------------------------------------------
 * Nine light levels per range span a 0.5 V output swing from dark. A first

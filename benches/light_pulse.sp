@@ -1,3 +1,5 @@
+PEPLIX light-pulse testbench: drain rejection before the gate
+* ---------------------------------------------------------------------------
 * light_pulse.sp  drain rejection of light before the gate
 * ---------------------------------------------------------------------------
 * The same 1 ns pulse lands inside the gate and ending 2 ns before the gate

@@ -1,3 +1,5 @@
+PEPLIX noise testbench: input-referred estimate at x4, dark
+* ---------------------------------------------------------------------------
 * noise.sp  input-referred noise at the column line, x4, dark
 * ---------------------------------------------------------------------------
 * An estimate, because ngspice devices are silent in transient. The frozen

@@ -1,3 +1,5 @@
+PEPLIX settling testbench: x4 step of 0.5 V into 1 pF
+* ---------------------------------------------------------------------------
 * settling.sp  x4 output settling after a full-scale light pulse
 * ---------------------------------------------------------------------------
 * A 1 ns pulse inside the gate steps out by 0.5 V. A first run scales the

@@ -1,3 +1,5 @@
+PEPLIX supply testbench: mean VDD current over a frame
+* ---------------------------------------------------------------------------
 * supply.sp  mean supply current over one frame
 * ---------------------------------------------------------------------------
 * A half-scale x4 frame. The mean of the VDD source current over the 1 us

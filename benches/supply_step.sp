@@ -1,3 +1,5 @@
+PEPLIX supply-step testbench: x4 shift from a 20 mV VDD square
+* ---------------------------------------------------------------------------
 * supply_step.sp  x4 output shift from a 20 mV VDD square
 * ---------------------------------------------------------------------------
 * Four dark x4 columns see a 20 mV step (1 ns edges) at either end of the
