@@ -54,6 +54,7 @@ Iinj_xhold 0     out_xhold  dc 0 ac 0
 
 .control
 set num_threads=1
+save v(out_xreset) v(out_xx1) v(out_xx4) v(out_xhold) i(v.xxreset.xpga.vloop) i(v.xxx1.xpga.vloop) i(v.xxx4.xpga.vloop) i(v.xxhold.xpga.vloop)
 
 * Tian's method: a voltage run (Vloop at 1) and a current run (injection at
 * 1) per configuration, combined as T = (Tv Ti - 1) / (Tv + Ti + 2).
