@@ -26,8 +26,9 @@ XCS      store  vss     sky130_fd_pr__cap_mim_m3_1  w=8.5 l=8.5
 XMF      vpix   store   follow vss  sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.5          ad=0.87  as=0.87  pd=6.58  ps=6.58
 
 * row select
-* Triode at about 0.15 V of overdrive at the ss_cold reset level. The column
-* side is the shared middle diffusion to keep the unselected load on col small.
-XMS      follow sel     col    vss  sky130_fd_pr__nfet_01v8_lvt  w=16   l=0.15  nf=2   ad=4.64  as=4.64  pd=33.16 ps=17.16
+* Triode at 0.17 V of overdrive and a 10 mV drop at the ss_cold reset level
+* (operating point at 40 uA). The column side is the shared middle diffusion
+* to keep the unselected load on col small.
+XMS      follow sel     col    vss  sky130_fd_pr__nfet_01v8_lvt  w=16   l=0.15  nf=2   ad=4.64  as=2.32  pd=33.16 ps=17.16
 
 .ends pixel
