@@ -18,7 +18,7 @@ XDGN   gain1 gain4 vss   vss   sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 
 * input switch, col to the Cin input plate
 * ---------------------------------------------------------------------------
 * Widened to 4/0.15 and 16/0.35 for column settling at ss_hot. Its injection
-* at the signal sample stays inside the gain rows (x4 error at most 0.45%
+* at the signal sample stays inside the gain rows (x4 error at most 0.44%
 * under mismatch).
 XSIN   col   shs   input vss   sky130_fd_pr__nfet_01v8_lvt w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ carries the bottom of the column range
 XSIP   col   shs_b input vdd   sky130_fd_pr__pfet_01v8_lvt w=16  l=0.35 ad=4.64  as=4.64  pd=32.58 ps=32.58  $ minimum lvt L, carries the top of the range, widened for column settling

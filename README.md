@@ -92,14 +92,14 @@ mismatch samples at tt. Every figure is from the schematic with estimated wire l
 | function_typical, lifetime of a 4.3 ns decay | 4.171 to 4.429 ns | 4.238 ns | tt | schematic |
 | function_corners | 4.085 to 4.515 ns | 4.230 ns | ss_cold | schematic |
 | noise_x4, input-referred, estimate | at most 800 uV rms | 216 uV rms | ss_hot | schematic |
-| gain_x1, under mismatch | within 1% | +0.31% | tt sample 19 | schematic |
-| gain_x4, under mismatch | within 1% | +0.45% | tt sample 11 | schematic |
+| gain_x1, under mismatch | within 1% | +0.30% | tt sample 19 | schematic |
+| gain_x4, under mismatch | within 1% | +0.44% | tt sample 9 | schematic |
 | gain_x1_corners (project row) | within 1% | +0.48% | ff_cold | schematic |
 | gain_x4_corners (project row) | within 1% | +0.39% | tt | schematic |
 | settling_x4, 0.5 V step to 0.1% | at most 250 ns | 222.9 ns | ss_hot | schematic (PGA not drawn) |
 | supply_step_x4, 20 mV square | at most 1 mV | 0.39 mV | ff_cold | schematic (PGA not drawn) |
 | light_pulse, pulse 2 ns before the gate | at most 1% | 0.0006% | ss_cold | schematic |
-| inl_x1 | at most 0.5% of 0.5 V | 0.106% | ff_cold | schematic |
+| inl_x1 | at most 0.5% of 0.5 V | 0.105% | ff_cold | schematic |
 | inl_x4 | at most 0.5% of 0.5 V | 0.023% | ss_hot | schematic |
 | supply_current | at most 300 uA | 213.4 uA | tt | schematic |
 | stability, worst phase margin | at least 60 deg | 63.2 deg | ss_cold | schematic |
