@@ -16,7 +16,9 @@ xn2 vdd out2 column range4=1 topen=317.5n i0=5.4u
 .control
 set num_threads=1
 save v(out0) v(out1) v(out2) v(xn1.xtop.col) v(xn2.xtop.col)
-tran 0.1n 950n 0 0.5n
+* The 50 ps step is set by the gate edges. At 0.1 ns the lifetime moved by
+* 0.017 ns, at 25 ps by less than 0.001 ns.
+tran 0.01n 950n 0 0.05n
 wrdata frame_waves.txt v(out0) v(out1) v(out2) v(xn1.xtop.col) v(xn2.xtop.col)
 
 * read in the next-stage window

@@ -27,7 +27,7 @@ rgain dgain gain4  100
 rsel  dsel  sel    100
 rgate dgate gate   100
 rgb   dgb   gate_b 100
-vvcm  vcmsrc 0 0.6
+vvcm  vcmsrc 0 dc 0.6 ac 0
 rvcm  vcmsrc vcm 100
 iiref vdd iref 10u
 
@@ -39,6 +39,10 @@ ishr  vdd shr 1n
 xshr  shr shr vcm 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 irst  rst_b 0 1n
 xrst  rst_b rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* reference MIM unit, read for the unit capacitance at this corner
+xunit  unit 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+runit  unit 0 1k
 
 * probe current into pd and a thermometer
 iprobe 0 pd dc 0 ac 1
@@ -56,10 +60,6 @@ let density = onoise_spectrum
 let density = density - "onoise.m.xtop.xpixel.xmd.msky130_fd_pr__pfet_01v8"
 let density = density - "onoise.m.xtop.xpixel.xmg.msky130_fd_pr__pfet_01v8"
 let density = density - "onoise.m.xtop.xpixel.xmr.msky130_fd_pr__pfet_01v8"
-let density = density - "onoise.m.xtop.xpga.xsin.msky130_fd_pr__nfet_01v8_lvt"
-let density = density - "onoise.m.xtop.xpga.xsip.msky130_fd_pr__pfet_01v8_lvt"
-let density = density - "onoise.m.xtop.xpga.xsr.msky130_fd_pr__nfet_01v8_lvt"
-let density = density - "onoise.m.xtop.xpga.xsrd.msky130_fd_pr__nfet_01v8_lvt"
 let sampled = integ(density * cds)
 let output_rms = sqrt(sampled[length(sampled) - 1])
 set output_rms = "$&output_rms"
@@ -78,6 +78,15 @@ set ctot = "$&ctot"
 set asf = "$&asf"
 set gain = "$&gain"
 
+* noise gain from vcm, which is C_vg / Cf as out / col is Cin / Cf
+alter iprobe acmag = 0
+alter vvcm acmag = 1
+ac lin 1 1e6 1e6
+let noise_gain = abs(v(out) / v(vcm))
+set noise_gain = "$&noise_gain"
+alter vvcm acmag = 0
+alter iprobe acmag = 1
+
 * photodiode alone, held by the drain
 alter vgb dc = $vddlevel
 alter vgate dc = 0
@@ -89,13 +98,10 @@ let csn = ctot - cpd
 let kt = $kt
 let asf = $asf
 
-* PGA capacitors from their instances
-let cin = @c.xtop.xpga.xcin1.c1[capacitance] + @c.xtop.xpga.xcin2.c1[capacitance]
-+ + @c.xtop.xpga.xcin3.c1[capacitance] + @c.xtop.xpga.xcin4.c1[capacitance]
-+ + @c.xtop.xpga.xcin5.c1[capacitance] + @c.xtop.xpga.xcin6.c1[capacitance]
-+ + @c.xtop.xpga.xcin7.c1[capacitance] + @c.xtop.xpga.xcin8.c1[capacitance]
-let cf = @c.xtop.xpga.xcf1.c1[capacitance] + @c.xtop.xpga.xcf2.c1[capacitance]
-let cvg = cin + cf + @c.xtop.xpga.cvgw[capacitance]
+* PGA capacitors, Cf from two units of the reference MIM
+let cf = 2 * @c.xunit.c1[capacitance]
+let cin = $gain * cf
+let cvg = $noise_gain * cf
 
 * terms at the column line (V rms), kT/C frozen at each switch opening
 let amplifier = $output_rms / $gain
@@ -113,6 +119,6 @@ foreach term amplifier kt_pd kt_gate kt_storage kt_reset_sample kt_signal_sample
   let value = $term * 1e6
   echo "noise term $term: $&value uV"
 end
-echo "noise capacitances: ctot $&ctot cpd $&cpd cin $&cin cf $&cf sf gain $&asf pga gain $gain"
+echo "noise capacitances: ctot $&ctot cpd $&cpd cin $&cin cf $&cf cvg $&cvg sf gain $&asf pga gain $gain"
 .endc
 .end
