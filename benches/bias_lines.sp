@@ -13,21 +13,21 @@ iiref   vdd  iref  10u
 xbias   vdd 0 iref vbn vbnc vbp vbpc  bias
 
 * vbn sink alone
-xmsink       dsink      vbn   0        0    sky130_fd_pr__nfet_01v8     w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmsink       dsink      vbn   0        0    sky130_fd_pr__nfet_01v8     w=4 l=1  ad=1.16 as=1.16 pd=8.58  ps=8.58
 vsink        dsink      0     0.8
 
 * vbn sink under a vbnc cascode
-xmsinkbase   msink      vbn   0        0    sky130_fd_pr__nfet_01v8     w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
-xmsinkcas    dsinkcas   vbnc  msink    0    sky130_fd_pr__nfet_01v8     w=2 l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xmsinkbase   msink      vbn   0        0    sky130_fd_pr__nfet_01v8     w=4 l=1  ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmsinkcas    dsinkcas   vbnc  msink    0    sky130_fd_pr__nfet_01v8     w=16 l=1  ad=4.64 as=4.64 pd=32.58 ps=32.58
 vsinkcas     dsinkcas   0     0.8
 
 * vbp source alone
-xmsource     dsource    vbp   vdd      vdd  sky130_fd_pr__pfet_01v8     w=8 l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsource     dsource    vbp   vdd      vdd  sky130_fd_pr__pfet_01v8     w=16 l=1  ad=4.64 as=4.64 pd=32.58 ps=32.58
 vsource      dsource    0     0.8
 
 * vbp source over a vbpc cascode
-xmsourcebase msource    vbp   vdd      vdd  sky130_fd_pr__pfet_01v8     w=8 l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmsourcecas  dsourcecas vbpc  msource  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmsourcebase msource    vbp   vdd      vdd  sky130_fd_pr__pfet_01v8     w=16 l=1  ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmsourcecas  dsourcecas vbpc  msource  vdd  sky130_fd_pr__pfet_01v8_lvt w=26 l=1  ad=7.54 as=7.54 pd=52.58 ps=52.58
 vsourcecas   dsourcecas 0     0.8
 
 .control

@@ -16,18 +16,18 @@ Rcm    vcmsrc vcm  100
 
 * ---- bias lines -----------------------------------------------------------
 * Diode-connected references at the shared contract densities stand in for
-* the bias cell. The cascode references sit on a 0.25 V source above ground
-* and a 0.3 V drop below vdd, the sink and source drain levels they hold.
+* the bias cell. The cascode references sit on a 0.27 V source above ground
+* and a 0.32 V drop below vdd, the sink and source drain levels they hold.
 Ibn    vdd   vbn   dc 10u
 XRN    vbn   vbn   0     0     sky130_fd_pr__nfet_01v8     w=4 l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Vncsrc ncsrc 0     dc 0.25
+Vncsrc ncsrc 0     dc 0.27
 Ibnc   vdd   vbnc  dc 10u
-XRNC   vbnc  vbnc  ncsrc 0     sky130_fd_pr__nfet_01v8     w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRNC   vbnc  vbnc  ncsrc 0     sky130_fd_pr__nfet_01v8     w=16 l=1  ad=4.64 as=4.64 pd=32.58 ps=32.58
 Ibp    vbp   0     dc 10u
-XRP    vbp   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=8 l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
-Vpcsrc vdd   pcsrc dc 0.3
+XRP    vbp   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=16 l=1  ad=4.64 as=4.64 pd=32.58 ps=32.58
+Vpcsrc vdd   pcsrc dc 0.32
 Ibpc   vbpc  0     dc 10u
-XRPC   vbpc  vbpc  pcsrc vdd   sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRPC   vbpc  vbpc  pcsrc vdd   sky130_fd_pr__pfet_01v8_lvt w=26 l=1  ad=7.54 as=7.54 pd=52.58 ps=52.58
 
 * ---- frame clocks ----------------------------------------------------------
 Vshr   shrsrc 0    pwl(0 0 1n {vdd} 300n {vdd} 301n 0)
@@ -51,8 +51,8 @@ Rcol1  c1src col1  2k
 Ccol1  col1  0     0.5p
 
 * ---- amplifiers -------------------------------------------------------------
-XPGA4  vdd 0 col4  shr shs high vcm vbn vbnc vbp vbpc out4  pga
-XPGA1  vdd 0 col1  shr shs low  vcm vbn vbnc vbp vbpc out1  pga
+XPGA4  vdd 0 col4  shr shs high vcm vbn vbnc vbp vbpc out4 out4  pga
+XPGA1  vdd 0 col1  shr shs low  vcm vbn vbnc vbp vbpc out1 out1  pga
 Cout4  out4  0     1p
 Cout1  out1  0     1p
 

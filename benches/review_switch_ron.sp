@@ -15,6 +15,7 @@ Vdn    nin   ref   dc -1m
 Vdp    pin   ref   dc -1m
 Vdout  tgout ref   dc -1m
 Vdvg   vgside vgref dc -1m
+Vdsb   sbside vgref dc -1m
 Vvg    vgref 0     dc 0.6
 Vvgd   vgdrv 0     dc 0.6
 
@@ -32,10 +33,11 @@ XSXBP  level 0     tgout vdd   sky130_fd_pr__pfet_01v8_lvt w=6   l=0.35 ad=1.74 
 
 * ---- switches on vg, at vcm ----------------------------------------------------
 XSR    vgdrv vdd   vgside 0    sky130_fd_pr__nfet_01v8_lvt w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
+XSB    vgdrv vdd   sbside 0    sky130_fd_pr__nfet_01v8_lvt w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 .control
 set num_threads=1
-save i(vdin) i(vdn) i(vdp) i(vdout) i(vdvg) v(level)
+save i(vdin) i(vdn) i(vdp) i(vdout) i(vdvg) i(vdsb) v(level)
 dc vlevel 0.4 1.2 2m
 
 let ron_in = 1m / abs(i(vdin))
@@ -43,6 +45,7 @@ let ron_n = 1m / abs(i(vdn))
 let ron_p = 1m / abs(i(vdp))
 let ron_out = 1m / abs(i(vdout))
 let ron_reset = 1m / abs(i(vdvg))
+let ron_sample = 1m / abs(i(vdsb))
 
 * ---- input gate over 0.4 to 1.0 V --------------------------------------------
 let ron_in_max = -999
@@ -76,9 +79,12 @@ echo "ron_out_max_ohm = $&ron_out_max"
 echo "ron_out_max_at_v = $&ron_out_at"
 echo "ron_out_swing_max_ohm = $&ron_swing_max"
 
-* ---- reset switch at vcm ---------------------------------------------------------
+* ---- reset and sampling switches at vcm --------------------------------------------
 let rreset = -999
 meas dc rreset find ron_reset at=0.7
 echo "ron_reset_ohm = $&rreset"
+let rsample = -999
+meas dc rsample find ron_sample at=0.7
+echo "ron_sample_ohm = $&rsample"
 .endc
 .end

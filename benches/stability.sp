@@ -2,11 +2,25 @@ PGA loop gain by Tian's method in its four feedback configurations
 * ---------------------------------------------------------------------------
 * stability.sp  phase margin of the PGA amplifier loop
 * ---------------------------------------------------------------------------
-* Four whole columns, each held static in one configuration, with the pixel
-* selected and its storage node held by the storage reset.
+* Four columns, each held static in one configuration, with the pixel
+* selected and its storage node held by the storage reset. Each column is
+* built from the blocks of the top level, so the loop can be broken between
+* the PGA's output and its feedback port outside the drawn cell.
 
 .include photodiode.inc
 .include ../spice/peplix.spice
+
+* ---- column with the PGA loop open -------------------------------------------
+* Same blocks and column-line load as the top level, with out and fb on two
+* ports.
+.subckt opencolumn vdd vss pd gate gate_b rst_b sel shr shs gain4 vcm iref out fb
+xbias  vdd vss iref vbn vbnc vbp vbpc  bias
+xrail  vdd vss vpix                    rail
+xpixel vdd vpix vss pd gate gate_b rst_b sel col  pixel
+xload  col vbn vss  column_load
+ccol   col vss 1p
+xpga   vdd vss col shr shs gain4 vcm vbn vbnc vbp vbpc out fb  pga
+.ends opencolumn
 
 * ---- supplies and references ----------------------------------------------
 Vdd    vdd   0     dc {vdd}
@@ -32,42 +46,48 @@ Irep   vdd   weak  dc 20n
 XREP   weak  weak  vcm   0     sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ---- columns ---------------------------------------------------------------
-*                        pd        gate gate_b rst_b sel shr  shs  gain4
-Xxreset vdd 0 pd_xreset low  high   low   high high high high vcm iref_xreset out_xreset peplix
-Xxx1    vdd 0 pd_xx1    low  high   low   high weak high low  vcm iref_xx1    out_xx1    peplix
-Xxx4    vdd 0 pd_xx4    low  high   low   high weak high high vcm iref_xx4    out_xx4    peplix
-Xxhold  vdd 0 pd_xhold  low  high   low   high weak low  high vcm iref_xhold  out_xhold  peplix
+*             pd        gate gate_b rst_b sel  shr  shs  gain4
+Xxreset vdd 0 pd_xreset low  high   low   high high high high vcm iref_xreset out_xreset fb_xreset opencolumn
+Xxx1    vdd 0 pd_xx1    low  high   low   high weak high low  vcm iref_xx1    out_xx1    fb_xx1    opencolumn
+Xxx4    vdd 0 pd_xx4    low  high   low   high weak high high vcm iref_xx4    out_xx4    fb_xx4    opencolumn
+Xxhold  vdd 0 pd_xhold  low  high   low   high weak low  high vcm iref_xhold  out_xhold  fb_xhold  opencolumn
 XPDreset pd_xreset 0 photodiode
 XPDx1    pd_xx1    0 photodiode
 XPDx4    pd_xx4    0 photodiode
 XPDhold  pd_xhold  0 photodiode
-Cout_xreset  out_xreset  0     1p
-Cout_xx1  out_xx1  0     1p
-Cout_xx4  out_xx4  0     1p
-Cout_xhold  out_xhold  0     1p
+Cout_xreset out_xreset 0 1p
+Cout_xx1    out_xx1    0 1p
+Cout_xx4    out_xx4    0 1p
+Cout_xhold  out_xhold  0 1p
 
-* ---- current injection at out ----------------------------------------------
-Iinj_xreset 0     out_xreset  dc 0 ac 0
-Iinj_xx1 0     out_xx1  dc 0 ac 0
-Iinj_xx4 0     out_xx4  dc 0 ac 0
-Iinj_xhold 0     out_xhold  dc 0 ac 0
+* ---- loop break, out to fb -----------------------------------------------------
+Vloop_xreset out_xreset fb_xreset dc 0 ac 0
+Vloop_xx1    out_xx1    fb_xx1    dc 0 ac 0
+Vloop_xx4    out_xx4    fb_xx4    dc 0 ac 0
+Vloop_xhold  out_xhold  fb_xhold  dc 0 ac 0
+
+* ---- current injection at fb ---------------------------------------------------
+Iinj_xreset 0 fb_xreset dc 0 ac 0
+Iinj_xx1    0 fb_xx1    dc 0 ac 0
+Iinj_xx4    0 fb_xx4    dc 0 ac 0
+Iinj_xhold  0 fb_xhold  dc 0 ac 0
 
 .control
 set num_threads=1
-save v(out_xreset) v(out_xx1) v(out_xx4) v(out_xhold) i(v.xxreset.xpga.vloop) i(v.xxx1.xpga.vloop) i(v.xxx4.xpga.vloop) i(v.xxhold.xpga.vloop)
+save v(fb_xreset) v(fb_xx1) v(fb_xx4) v(fb_xhold) i(vloop_xreset) i(vloop_xx1) i(vloop_xx4) i(vloop_xhold)
 
 * Tian's method: a voltage run (Vloop at 1) and a current run (injection at
 * 1) per configuration, combined as T = (Tv Ti - 1) / (Tv + Ti + 2).
 foreach inst xreset xx1 xx4 xhold
-  alter @v.x{$inst}.xpga.vloop[acmag] = 1
+  alter @vloop_{$inst}[acmag] = 1
   ac dec 40 1e3 3e9
-  let vout = v(out_{$inst})
-  let tv = -(vout + 1) / vout
+  let vfb = v(fb_{$inst})
+  let tv = -(vfb + 1) / vfb
   set vplot = $curplot
-  alter @v.x{$inst}.xpga.vloop[acmag] = 0
+  alter @vloop_{$inst}[acmag] = 0
   alter @iinj_{$inst}[acmag] = 1
   ac dec 40 1e3 3e9
-  let ia = i(v.x{$inst}.xpga.vloop)
+  let ia = i(vloop_{$inst})
   let ti = -ia / (ia + 1)
   let tv = {$vplot}.tv
   let loop = (tv * ti - 1) / (tv + ti + 2)

@@ -20,6 +20,6 @@ xload  col vbn vss  column_load
 ccol   col vss 1p
 
 * readout
-xpga   vdd vss col shr shs gain4 vcm vbn vbnc vbp vbpc out  pga
+xpga   vdd vss col shr shs gain4 vcm vbn vbnc vbp vbpc out out  pga
 
 .ends peplix
