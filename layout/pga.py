@@ -2,13 +2,11 @@
 # ---------------------------------------------------------------------------
 # pga.py  PGA layout with capacitor array, switches and OTA
 # ---------------------------------------------------------------------------
+import argparse
 import os
 import subprocess
 
 import gdstk
-
-GDS = "build/gds/pga.gds"
-CELLS = "build/layout/cells"
 
 # ---------------------------------------------------------------------------
 # device sizes
@@ -20,30 +18,39 @@ CELLS = "build/layout/cells"
 # multiple of 4.
 #          model             w      l     fingers
 MOS = {
-    "XDRP":  ("pfet_01v8",       2,    0.15, 1),
-    "XDRN":  ("nfet_01v8",       1,    0.15, 1),
-    "XDSP":  ("pfet_01v8",       2,    0.15, 1),
-    "XDSN":  ("nfet_01v8",       1,    0.15, 1),
-    "XDGP":  ("pfet_01v8",       2,    0.15, 1),
-    "XDGN":  ("nfet_01v8",       1,    0.15, 1),
-    "XSIN":  ("nfet_01v8_lvt",   4,    0.15, 1),
-    "XSIP":  ("pfet_01v8_lvt",  16,    0.35, 4),
-    "XSR":   ("nfet_01v8_lvt",   3,    0.15, 1),
+    "XSB":   ("nfet_01v8_lvt",   4,    0.15, 1),
     "XSRD":  ("nfet_01v8_lvt",   1.5,  0.15, 1),
+    "XSR":   ("nfet_01v8_lvt",   3,    0.15, 1),
     "XSXT":  ("nfet_01v8_lvt",   6,    0.15, 1),
     "XSXBN": ("nfet_01v8_lvt",   6,    0.15, 1),
-    "XSXBP": ("pfet_01v8_lvt",   6,    0.35, 2),
     "XPXT":  ("nfet_01v8_lvt",   1,    0.15, 1),
     "XPXB":  ("nfet_01v8_lvt",   1,    0.15, 1),
-    "XMT":   ("pfet_01v8",      80,    1,    8),
-    "XMP12": ("pfet_01v8_lvt", 110,    1,    8),
-    "XMN12": ("nfet_01v8",      58,    2,    4),
-    "XMN3":  ("nfet_01v8",       4,    0.5,  2),
-    "XMN4":  ("nfet_01v8",       4,    0.5,  2),
-    "XMP3":  ("pfet_01v8_lvt",   8,    0.5,  2),
-    "XMP4":  ("pfet_01v8_lvt",   8,    0.5,  2),
-    "XMP5":  ("pfet_01v8",      16,    1,    2),
-    "XMP6":  ("pfet_01v8",      16,    1,    2),
+    "XSIN":  ("nfet_01v8_lvt",   4,    0.15, 1),
+    "XSXBP": ("pfet_01v8_lvt",   6,    0.35, 2),
+    "XSIP":  ("pfet_01v8_lvt",  16,    0.35, 4),
+    "XDGP":  ("pfet_01v8",       2,    0.15, 1),
+    "XDRP":  ("pfet_01v8",       2,    0.15, 1),
+    "XDSP":  ("pfet_01v8",       2,    0.15, 1),
+    "XDEP":  ("pfet_01v8",       2,    0.15, 1),
+    "XDDP":  ("pfet_01v8",       0.42, 4,    1),
+    "XDLP":  ("pfet_01v8",       2,    0.15, 1),
+    "XDBP":  ("pfet_01v8",       2,    0.15, 1),
+    "XDBN":  ("nfet_01v8",       1,    0.15, 1),
+    "XDLN":  ("nfet_01v8",       1,    0.15, 1),
+    "XDDN":  ("nfet_01v8",       0.42, 2,    1),
+    "XDEN":  ("nfet_01v8",       1,    0.15, 1),
+    "XDSN":  ("nfet_01v8",       1,    0.15, 1),
+    "XDRN":  ("nfet_01v8",       1,    0.15, 1),
+    "XDGN":  ("nfet_01v8",       1,    0.15, 1),
+    "XMT":   ("pfet_01v8",     160,    1,    16),
+    "XMP12": ("pfet_01v8_lvt", 187,    1.25, 8),
+    "XMN12": ("nfet_01v8",      29,    1,    4),
+    "XMN3":  ("nfet_01v8",      32,    1,    4),
+    "XMN4":  ("nfet_01v8",      32,    1,    4),
+    "XMP3":  ("pfet_01v8_lvt",  52,    1,    4),
+    "XMP4":  ("pfet_01v8_lvt",  52,    1,    4),
+    "XMP5":  ("pfet_01v8",      32,    1,    4),
+    "XMP6":  ("pfet_01v8",      32,    1,    4),
 }
 MIM = 14.0                 # unit side, sky130_fd_pr__cap_mim_m3_1 w = l
 
@@ -118,9 +125,16 @@ def label(net, layer, x, y):
 GATES = {"XMP12": "both", "XMN12": "top", "XMT": "top", "XMP5": "top", "XMP6": "top",
          "XMP3": "top", "XMP4": "top", "XMN3": "top", "XMN4": "top"}
 
+# The reset switch has vg and fb on facing strips. Metal 1 over a fifth of
+# each strip halves their coupling (0.50 to 0.27 fF in Magic's extraction).
+# The li stays full length; carrying the current to the short metal adds
+# about 25 ohm to the 300 ohm switch by hand estimate, which the extraction
+# (capacitance only) does not show.
+STRIPS = {"XSR": "viasrc 20 viadrn 20"}
 
-def generate_cells():
-    os.makedirs(CELLS, exist_ok=True)
+
+def generate_cells(folder):
+    os.makedirs(folder, exist_ok=True)
     script = ["proc make {name device params} {",
               "    load $name",
               "    sky130::${device}_draw [dict merge [sky130::${device}_defaults] $params]",
@@ -134,16 +148,16 @@ def generate_cells():
         side = GATES.get(name, "bottom")
         script.append(f"make {name.lower()} sky130_fd_pr__{model} {{w {width / fingers:g} "
                       f"l {length:g} nf {fingers} topc {int(side != 'bottom')} "
-                      f"botc {int(side != 'top')}}}")
+                      f"botc {int(side != 'top')} {STRIPS.get(name, '')}}}")
     script.append("quit -noprompt")
-    with open(os.path.join(CELLS, "generate.tcl"), "w") as handle:
+    with open(os.path.join(folder, "generate.tcl"), "w") as handle:
         handle.write("\n".join(script) + "\n")
     rc = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.magicrc")
     subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, "generate.tcl"],
-                   cwd=CELLS, check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+                   cwd=folder, check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     cells = {}
     for name in MOS:
-        cells[name] = gdstk.read_gds(os.path.join(CELLS, name.lower() + ".gds")).top_level()[0]
+        cells[name] = gdstk.read_gds(os.path.join(folder, name.lower() + ".gds")).top_level()[0]
         lib.add(cells[name])
     return cells
 
@@ -163,7 +177,9 @@ class Mos:
         (x0, y0), (x1, y1) = cell.bounding_box()
         self.outline = (x0, y0, x1, y1)
         metal = shapes[LAYER["met1"]]
-        strips = [b for b in metal if b[3] - b[1] > 2 * (b[2] - b[0])]
+        # source and drain strips are one contact wide and, even at w 0.42,
+        # over 0.3 um tall; gate pads are wider
+        strips = [b for b in metal if b[2] - b[0] < 0.25 and b[3] - b[1] > 0.3]
         self.strips = sorted((b[0] + b[2]) / 2 for b in strips)
         self.strip_y = (strips[0][1], strips[0][3])
         pads = [b for b in metal if b not in strips]
@@ -171,6 +187,7 @@ class Mos:
         self.bottom_pads = sorted(b for b in pads if b[3] < strips[0][1])
         self.width = self.ring[2] - self.ring[0]
         self.height = self.ring[3] - self.ring[1]
+        self.middle = sum(self.strip_y) / 2
         self.evens = list(range(0, len(self.strips), 2))
         self.odds = list(range(1, len(self.strips), 2))
 
@@ -261,10 +278,12 @@ GAP = 2 * 1.4 + MESH
 PITCH = MIM + GAP
 PLATE = 0.2                # metal 3 bottom plate beyond capm
 INSET = 0.195              # metal 4 top plate inside capm
-LINES = {"A": 3 * MIM / 14, "X": 7 * MIM / 14, "F": 11 * MIM / 14}   # bottom-plate lines
+TAB = {"F": 2.0, "A": 5.0, "X": 8.0}    # bottom-plate tab and line, from the unit's left edge
 BOTTOM = {"A": "input", "X": "xbot", "F": "fb"}
-STUB = 9 * MIM / 14        # vg stub, clear of every bottom-plate tab
-VG_X = 5 * PITCH + MIM + 2.2   # vg down the switch column, clear of the dummies' metal 3
+STUB = 11.0                # cintop stub, from the unit's left edge, clear of the tabs
+VG_X = 5 * PITCH + MIM + 2.4       # vg riser beside the dummies
+VG_Y = 2 * PITCH + 4.4             # vg line over the lower Cf unit and out to the OTA
+VCM_Y = VG_Y - 5.5                 # vcm from the spine to the OTA
 
 
 def corner(gx, gy):
@@ -273,7 +292,22 @@ def corner(gx, gy):
 
 def gap_centre(k):
     """Centre of the gap between grid rows (or columns) k - 1 and k."""
-    return (k - 1) * PITCH + MIM + GAP / 2
+    return k * PITCH - GAP / 2
+
+
+def unit_centre(k):
+    return k * PITCH + MIM / 2
+
+
+def stub(gx, gy, side, at, reach, width=1.0):
+    """Metal 4 from a unit's top plate across one edge, at a distance along it, to reach."""
+    x, y = corner(gx, gy)
+    if side in ("top", "bottom"):
+        plate = y + MIM - INSET - 0.5 if side == "top" else y + INSET + 0.5
+        box("met4", x + at - width / 2, plate, x + at + width / 2, reach)
+    else:
+        plate = x + MIM - INSET - 0.5 if side == "right" else x + INSET + 0.5
+        box("met4", plate, y + at - width / 2, reach, y + at + width / 2)
 
 
 def mim_unit():
@@ -309,7 +343,7 @@ def draw_dummies(kinds):
             for k in range(int((MIM - 2) / 1.7) + 1):
                 square("via3", x + 1.0 + k * 1.7, edge + 0.65, 0.2)
 
-    # metal 4 chain round the ring, open where vg leaves
+    # metal 4 chain round the ring, open where cintop leaves
     chain = [(gx, 0) for gx in range(6)] + [(5, gy) for gy in range(1, 6)] + \
             [(gx, 5) for gx in range(4, -1, -1)] + [(0, gy) for gy in range(4, -1, -1)]
     for (ax, ay), (bx, by) in zip(chain, chain[1:]):
@@ -347,7 +381,7 @@ def draw_array(bus_y):
             rows = [gy for gy in range(1, 5) if kinds[gx, gy] == kind]
             if not rows:
                 continue
-            x = gx * PITCH + LINES[kind]
+            x = gx * PITCH + TAB[kind]
             for gy in rows:
                 box("met3", x - 0.45, gy * PITCH - 0.55, x + 0.45, gy * PITCH)
                 square("via2", x - 0.2, gy * PITCH - 0.3, 0.2)
@@ -356,92 +390,139 @@ def draw_array(bus_y):
             vwire("met2", x, y - 0.3, max(rows) * PITCH - 0.115, 0.7)
             square("via2", x, y, 0.2)
 
-    # vg: straps over two gaps, one link, one stub per unit
+    # cintop: straps over two gaps, a link down the right gap, a stub per unit
     for k in (2, 4):
         hwire("met4", gap_centre(1), gap_centre(5) + 0.3, gap_centre(k), 0.6)
     vwire("met4", gap_centre(5), gap_centre(2) - 0.3, gap_centre(4) + 0.3, 0.6)
     for (gx, gy), kind in kinds.items():
-        if kind in "AF":
-            x, y = corner(gx, gy)
+        if kind == "A":
             strap = gap_centre(4) if gy >= 3 else gap_centre(2)
-            plate = y + INSET + 0.5 if y > strap else y + MIM - INSET - 0.5
-            box("met4", x + STUB - 0.5, strap, x + STUB + 0.5, plate)
+            stub(gx, gy, "top" if strap > gy * PITCH else "bottom", STUB, strap)
 
-    # xtop on metal 5 over the middle gap and across it. The via4 sit in the
-    # gaps, because over a capm contact they break Magic's contact width rule.
+    # vg: the two Cf units meet across the middle gap at their near corners,
+    # and metal 5 leaves over the top plates of the lower unit and its
+    # neighbours, which shield it from the bottom plates. The via4 sit in
+    # the gaps here and below, because over a capm contact they break
+    # Magic's contact width rule.
     middle = gap_centre(3)
-    across = []
-    for (gx, gy), kind in kinds.items():
-        if kind != "X":
-            continue
-        x, y = corner(gx, gy)
-        if gy in (2, 3):
-            plate = y + INSET + 0.5 if gy == 3 else y + MIM - INSET - 0.5
-            box("met4", x + MIM / 2 - 0.6, middle, x + MIM / 2 + 0.6, plate)
-            via("met4", x + MIM / 2, middle)
-        else:
-            plate = x + MIM - INSET - 0.5 if gx < 3 else x + INSET + 0.5
-            box("met4", plate, y + MIM / 2 - 0.6, middle, y + MIM / 2 + 0.6)
-            via("met4", middle, y + MIM / 2)
-            across.append(y + MIM / 2)
-    vwire("met5", middle, min(across) - 1.0, max(across) + 1.0, 1.6)
+    drop = corner(3, 2)[0] + 2.1
+    stub(2, 3, "bottom", 13.0, middle)
+    stub(3, 2, "top", 2.1, middle, 1.6)
+    hwire("met4", corner(2, 3)[0] + 12.5, drop + 0.8, middle, 0.6)
+    via("met4", drop, middle)
+    vwire("met5", drop, VG_Y, middle, 1.6)
+
+    # vcm patch under vg where it crosses the gap beside the lower Cf unit
+    box("met4", gap_centre(4) - 1.6, VG_Y - 1.6, gap_centre(4) + 1.6, VG_Y + 1.6)
+    square("via3", gap_centre(4), VG_Y, 0.2)
+
+    # xtop: metal 5 down the middle column gap, leaving the array over the
+    # upper cintop strap. Four units reach it through via4 in that gap; the
+    # other two join a neighbour on metal 4.
+    column = gap_centre(3)
+    for gx, gy, side in ((2, 4, "right"), (3, 3, "left"), (2, 2, "right"), (3, 1, "left")):
+        stub(gx, gy, side, MIM / 2, column + (0.6 if side == "right" else -0.6), 1.2)
+        via("met4", column, unit_centre(gy))
+    vwire("met5", column, unit_centre(1) - 1.0, unit_centre(4) + 1.0, 1.6)
+    stub(1, 3, "bottom", 12.5, middle)
+    stub(2, 2, "top", 1.0, middle)
+    hwire("met4", corner(1, 3)[0] + 12.0, corner(2, 2)[0] + 1.5, middle, 0.6)
+    stub(3, 3, "right", 1.6, gap_centre(4))
+    stub(4, 2, "left", 11.4, gap_centre(4))
+    vwire("met4", gap_centre(4), corner(4, 2)[1] + 10.9, corner(3, 3)[1] + 2.1, 0.6)
+    return drop
 
 
 # ---------------------------------------------------------------------------
 # switch column
 # ---------------------------------------------------------------------------
-# One device a row, nfets above pfets, the left guard-ring sides on a supply
-# line. Left strips, right strips and gates run right on metal 2 to a spine
-# of metal 3 trunks; vg runs left instead, to its own metal 4.
+# One device a row: the drivers' n-channel devices above the cintop line,
+# the vg switches below it, then the other switches and the p-channel
+# devices. Left strips, right strips and gates run right on metal 2 to a
+# spine of metal 3 trunks; vg runs left instead, to its own metal 4 riser.
+# The left guard-ring sides sit on one supply line per run of like devices.
 #           device   left     right    gate
-COLUMN = [("XSRD",  "vg",    "vg",    "shr_b"),
-          ("XSR",   "vg",    "fb",    "shr"),
-          ("XSXT",  "vg",    "xtop",  "gain1"),
-          ("XSXBN", "xbot",  "fb",    "gain1"),
-          ("XPXT",  "xtop",  "vcm",   "gain4"),
-          ("XPXB",  "xbot",  "vcm",   "gain4"),
-          ("XSIN",  "input", "col",   "shs"),
-          ("XDGN",  "vss",   "gain1", "gain4"),
-          ("XDRN",  "vss",   "shr_b", "shr"),
-          ("XDSN",  "vss",   "shs_b", "shs"),
-          ("XDSP",  "vdd",   "shs_b", "shs"),
-          ("XDRP",  "vdd",   "shr_b", "shr"),
-          ("XDGP",  "vdd",   "gain1", "gain4"),
-          ("XSXBP", "xbot",  "fb",    "gain4"),
-          ("XSIP",  "input", "col",   "shs_b")]
-SPINE = ["xtop", "vcm", "fb", "xbot", "input", "col", "gain1", "gain4",
-         "shr", "shr_b", "shs", "shs_b"]
+COLUMN = [("XDGN",  "vss",   "gain1",  "gain4"),
+          ("XDRN",  "vss",   "shr_b",  "shr"),
+          ("XDSN",  "vss",   "shs_b",  "shs"),
+          ("XDEN",  "vss",   "early",  "shs_b"),
+          ("XDDN",  "vss",   "delay",  "early"),
+          ("XDLN",  "vss",   "late",   "delay"),
+          ("XDBN",  "vss",   "late_b", "late"),
+          ("XSB",   "vg",    "cintop", "early"),
+          ("XSRD",  "vg",    "vg",     "shr_b"),
+          ("XSR",   "vg",    "fb",     "shr"),
+          ("XSXT",  "vg",    "xtop",   "gain1"),
+          ("XSXBN", "xbot",  "fb",     "gain1"),
+          ("XPXT",  "xtop",  "vcm",    "gain4"),
+          ("XPXB",  "xbot",  "vcm",    "gain4"),
+          ("XSIN",  "input", "col",    "late"),
+          ("XSXBP", "xbot",  "fb",     "gain4"),
+          ("XSIP",  "input", "col",    "late_b"),
+          ("XDGP",  "vdd",   "gain1",  "gain4"),
+          ("XDRP",  "vdd",   "shr_b",  "shr"),
+          ("XDSP",  "vdd",   "shs_b",  "shs"),
+          ("XDEP",  "vdd",   "early",  "shs_b"),
+          ("XDDP",  "vdd",   "delay",  "early"),
+          ("XDLP",  "vdd",   "late",   "delay"),
+          ("XDBP",  "vdd",   "late_b", "late")]
+# a vss trunk keeps xtop, which is vg at x1, off the fb trunk
+SPINE = ["vcm", "cintop", "fb", "vss", "xtop", "xbot", "input", "col", "gain1", "gain4",
+         "shr", "shr_b", "early", "late", "late_b", "shs", "shs_b", "delay"]
 TRUNK = 0.9                # spine pitch
+TAP = "XSXBN"              # its middle takes the vss strip under vg
+LANDING = "XSIN"           # its middle takes the vss line from the dummies
 
 
 def is_pfet(name):
     return MOS[name][0].startswith("pfet")
 
 
-def place_column(cells, left, ring_top):
-    devices = {}
-    y = ring_top
-    for name, *_ in COLUMN:
-        if is_pfet(name) and not any(is_pfet(other) for other in devices):
-            y -= 1.0                                   # psdm clear of the n-well
-        devices[name] = Mos(cells[name]).place(left, y - Mos(cells[name]).height)
-        y = devices[name].ring[1] - 1.0
-    wells = [device.outline for name, device in devices.items() if is_pfet(name)]
-    box("nwell", min(b[0] for b in wells), min(b[1] for b in wells),
-        max(b[2] for b in wells), max(b[3] for b in wells))
+def supply_runs(names):
+    """Runs of consecutive like devices, each with its supply."""
+    result = []
+    for name in names:
+        supply = "vdd" if is_pfet(name) else "vss"
+        if result and result[-1][0] == supply:
+            result[-1][1].append(name)
+        else:
+            result.append((supply, [name]))
+    return result
+
+
+def place_column(cells, left):
+    devices = {name: Mos(cells[name]) for name, *_ in COLUMN}
+    bottoms, y = {}, 0.0
+    for supply, names in supply_runs(devices):
+        y -= 1.0 if bottoms else 0.0                  # psdm clear of the n-well
+        for name in names:
+            bottoms[name] = y - devices[name].height
+            y = bottoms[name] - 1.0
+    tap = devices[TAP]
+    shift = VG_Y - (bottoms[TAP] + tap.middle - tap.ring[1])
+
+    # the drivers above the vg switches clear the cintop and xtop lines
+    names = list(devices)
+    above = names[:names.index("XSB")]
+    lift = gap_centre(4) + 3.2 - (bottoms[above[-1]] + shift)
+    for name, device in devices.items():
+        device.place(left, bottoms[name] + shift + (lift if name in above else 0.0))
+    for supply, names in supply_runs(devices):
+        if supply == "vdd":
+            wells = [devices[name].outline for name in names]
+            box("nwell", min(b[0] for b in wells), min(b[1] for b in wells),
+                max(b[2] for b in wells), max(b[3] for b in wells))
     return devices
 
 
 def wire_column(devices, spine):
     ends = {net: [] for net in SPINE}
-    vg_drops, lines = [], {}
+    vg_drops = []
     for name, left, right, gate in COLUMN:
         device = devices[name]
         low, high = device.middle - 0.3, device.middle + 0.3
         evens, odds = device.evens, device.odds
         device.tie("left")
-        span = lines.setdefault("vdd" if is_pfet(name) else "vss", [device.ring[3], 0])
-        span[1] = device.ring[1]
 
         if left == "vg":
             device.bar(evens + odds if right == "vg" else evens, low, VG_X, VG_X)
@@ -464,9 +545,9 @@ def wire_column(devices, spine):
         ends[gate].append(reach)
 
     x = next(iter(devices.values())).ring[0] + 0.085
-    for top_y, bottom_y in lines.values():
-        vwire("met1", x, bottom_y + 0.2, top_y - 0.2, 0.23)
-    return ends, vg_drops, lines, x
+    for supply, names in supply_runs(devices):
+        vwire("met1", x, devices[names[-1]].ring[1] + 0.2, devices[names[0]].ring[3] - 0.2, 0.23)
+    return ends, vg_drops, x
 
 
 # ---------------------------------------------------------------------------
@@ -476,7 +557,7 @@ def wire_column(devices, spine):
 # cascodes, NMOS cascodes, NMOS mirror. foldl and nmirror run down the left
 # channel, foldr and out down the right one, away from vg. In the pair A is
 # XMP1 (vcm, foldl) and B is XMP2 (vg, foldr); in the mirror A is XMN1.
-def draw_ota(cells, x0, vg_y):
+def draw_ota(cells, x0, vg_y, vcm_y):
     pair, mirror = Mos(cells["XMP12"]), Mos(cells["XMN12"])
     row = [Mos(cells[name]) for name in ("XMP3", "XMP5", "XMT", "XMP6", "XMP4")]
     xmp3, xmp5, xmt, xmp6, xmp4 = row
@@ -510,16 +591,18 @@ def draw_ota(cells, x0, vg_y):
     trunks = {net: [] for net in channel}
 
     # input pair: B gates up to vg, A gates down to vcm, tail on both ring sides
+    stacks = []
     for run in runs(pair_order, "B"):
         x = pair.gate("top", run, vg_y)
         stack(x + 0.7, vg_y, "met2", "met4")
+        stacks.append(x + 0.7)
     first, last = runs(pair_order, "B")[0][0], runs(pair_order, "B")[-1][-1]
     hwire("met2", pair.top_pads[first][0], pair.top_pads[last][2] + 1.0, vg_y, 0.32)
     for run in runs(pair_order, "A"):
         pair.gate("bottom", run, gate_a)
     hwire("met2", channel["vcm"] - 0.2, pair.bottom_pads[-1][2], gate_a, 0.32)
     via("met2", channel["vcm"], gate_a)
-    trunks["vcm"] += [gate_a, vg_y]
+    trunks["vcm"] += [gate_a, vcm_y]
     drains = {who: [2 * k + 1 for k, owner in enumerate(pair_order) if owner == who] for who in "AB"}
     landing(pair, drains["A"], pair.middle + 2.5, channel["foldl"])
     landing(pair, drains["B"], pair.middle - 2.5, channel["foldr"])
@@ -598,64 +681,96 @@ def draw_ota(cells, x0, vg_y):
     hwire("met1", vss_x - 0.115, mirror.ring[2] - 0.3, rails[1], 0.23)
     return {"channel": channel, "port_x": port_x, "vbp": vbp, "vbpc": vbpc, "vbnc": vbnc,
             "vdd_y": vdd_y, "vss_x": vss_x, "rails": rails, "right": pair.ring[2],
-            "out_y": sum(trunks["out"]) / 2}
+            "out_y": sum(trunks["out"]) / 2, "vg_stacks": stacks}
 
 
 # ---------------------------------------------------------------------------
 # top level
 # ---------------------------------------------------------------------------
 def main():
-    cells = generate_cells()
-    vg_y = gap_centre(4)
-    devices = place_column(cells, VG_X + 1.8, vg_y - 1.8)
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--gds", default="build/gds/pga.gds")
+    parser.add_argument("--cells", default="build/layout/cells")
+    args = parser.parse_args()
+
+    cells = generate_cells(args.cells)
+    devices = place_column(cells, VG_X + 1.8)
+    assert devices["XSB"].outline[3] < gap_centre(4) - 0.6, "vg switches under the cintop line"
     spine_x0 = max(device.outline[2] for device in devices.values()) + 1.0
     spine = {net: spine_x0 + k * TRUNK for k, net in enumerate(SPINE)}
     bottom = min(device.ring[1] for device in devices.values()) - 1.9
     bus_y = {"fb": bottom, "xbot": bottom - 1.4, "input": bottom - 2.8}
-    draw_array(bus_y)
-    ends, vg_drops, lines, column_x = wire_column(devices, spine)
-    ota = draw_ota(cells, spine[SPINE[-1]] + 2.0, vg_y)
+    drop = draw_array(bus_y)
+    ends, vg_drops, column_x = wire_column(devices, spine)
+    ota = draw_ota(cells, spine[SPINE[-1]] + 2.0, VG_Y, VCM_Y)
 
-    # vg out of the array, down the column and over to the pair, with the
-    # vcm mesh line carried on under it as its shield
-    hwire("met4", gap_centre(5), ota["right"], vg_y, 0.6)
-    vwire("met4", VG_X, min(vg_drops) - 0.25, vg_y, 0.6)
-    hwire("met3", gap_centre(5), ota["channel"]["vcm"] + 0.2, vg_y, MESH)
+    # vg: metal 5 from the lower Cf unit to the OTA over a vss strip, with
+    # the riser of the vg switches dropped onto it. The strip is tied to
+    # vss at the switch column only. At 8 um wide it leaves 0.01 fF from vg
+    # to each clock trunk that crosses under it in Magic's extraction
+    # (0.02 fF at 4 um).
+    stacks = ota["vg_stacks"]
+    riser = VG_Y + 5.1                     # wide metal 4 needs 0.4 um to the strip
+    assert min(vg_drops) > riser + 1.0, "vg switches above the vss strip"
+    hwire("met5", drop - 0.8, stacks[-1] + 1.0, VG_Y, 1.6)
+    hwire("met4", stacks[0] - 0.6, stacks[-1] + 0.6, VG_Y, 0.6)
+    for x in (stacks[0], stacks[-1]):
+        via("met4", x, VG_Y)
+    vwire("met4", VG_X, riser, max(vg_drops) + 0.25, 0.6)
+    via("met4", VG_X, riser)
+    vwire("met5", VG_X, VG_Y, riser, 2.0)
+    hwire("met4", VG_X - 0.6, stacks[0] - 1.2, VG_Y, 8.0)
+    stack(column_x, VG_Y, "met1", "met4")
 
-    # xtop, bottom-plate buses and the spine
-    hwire("met5", PITCH + MIM / 2 - 1.0, spine["xtop"] + 1.0, gap_centre(3), 1.6)
-    stack(spine["xtop"], gap_centre(3), "met3", "met5")
-    ends["xtop"].append(gap_centre(3))
-    ends["vcm"].append(vg_y)
+    # cintop out along its upper strap to the switch, xtop above it; both
+    # pass between the vg switches and the drivers, and their trunks end
+    # below the drivers' wires
+    hwire("met4", gap_centre(5), spine["cintop"] + 0.3, gap_centre(4), 0.6)
+    via("met3", spine["cintop"], gap_centre(4))
+    hwire("met5", gap_centre(3) - 0.8, spine["xtop"] + 1.0, gap_centre(4), 1.6)
+    stack(spine["xtop"], gap_centre(4), "met3", "met5")
+    for net in ("cintop", "xtop"):
+        ends[net].append(gap_centre(4))
+
+    # vcm: mesh to the spine, spine to the OTA
+    hwire("met3", gap_centre(5), spine["vcm"] + 0.2, gap_centre(2), MESH)
+    hwire("met4", spine["vcm"] - 0.3, ota["channel"]["vcm"] + 0.3, VCM_Y, 0.6)
+    via("met3", spine["vcm"], VCM_Y)
+    via("met3", ota["channel"]["vcm"], VCM_Y)
+    ends["vcm"] += [gap_centre(2), VCM_Y]
+
+    # bottom-plate buses
     for net, y in bus_y.items():
         hwire("met3", PITCH - 0.5, spine[net] + 0.2, y, 0.8)
         ends[net].append(y)
-    for net, ys in ends.items():
-        vwire("met3", spine[net], min(ys) - 0.25, max(ys) + 0.25, 0.4)
 
-    # vss: dummy ring, switch column and OTA on one metal 4 line, tapped at
-    # the middle of an nfet whose left strips do not cross the line
-    target = sum(ota["rails"]) / 2
-    taps = [devices[name] for name, left, *_ in COLUMN if left != "vg" and not is_pfet(name)]
-    vss_y = min((device.middle for device in taps), key=lambda y: abs(y - target))
-    assert vss_y < min(2 * PITCH + MIM - 1.0, min(vg_drops) - 1.0)
+    # vss: one line from the dummies through the column and the guard trunk
+    # to the OTA
+    vss_y = devices[LANDING].middle
     hwire("met4", 5 * PITCH + MIM, ota["vss_x"] + 0.6, vss_y, 1.2)
     stack(column_x, vss_y, "met1", "met4")
+    via("met3", spine["vss"], vss_y)
     stack(ota["vss_x"], vss_y, "met1", "met4")
     ys = list(ota["rails"]) + [vss_y]
     vwire("met1", ota["vss_x"], min(ys) - 0.115, max(ys) + 0.16, 0.23)
+    ends["vss"] += [vss_y, gap_centre(4)]
 
-    # vdd: switch column's pfets up to the OTA's PMOS row
-    vdd_x, vdd_y = ota["port_x"] + 1.0, lines["vdd"][1] + 2.0
+    # vdd: the p-channel run up to the OTA's PMOS row
+    pfets = supply_runs(devices)[-1][1]
+    vdd_x, vdd_y = ota["port_x"] + 1.0, devices[pfets[-1]].middle
     hwire("met4", column_x - 0.6, vdd_x + 0.6, vdd_y, 1.2)
     vwire("met4", vdd_x, vdd_y - 0.6, ota["vdd_y"] + 0.6, 1.2)
     stack(column_x, vdd_y, "met1", "met4")
     stack(vdd_x, ota["vdd_y"], "met1", "met4")
 
+    # spine
+    for net, ys in ends.items():
+        vwire("met3", spine[net], min(ys) - 0.25, max(ys) + 0.25, 0.4)
+
     # ports
     label("vdd", "met4", vdd_x, vdd_y)
-    label("vss", "met4", ota["vss_x"] - 3.0, vss_y)
-    label("vcm", "met3", gap_centre(5) + 3.0, vg_y)
+    label("vss", "met4", spine["col"], vss_y)
+    label("vcm", "met3", gap_centre(5) + 3.0, gap_centre(2))
     for net in ("col", "shr", "shs", "gain4", "fb"):
         label(net, "met3", spine[net], min(ends[net]) - 0.1)
     label("out", "met3", ota["channel"]["out"], ota["out_y"])
@@ -665,10 +780,10 @@ def main():
     hwire("met2", ota["port_x"] - 1.5, ota["port_x"], ota["vbp"] - 0.7, 0.32)
     label("vbn", "met2", ota["port_x"] - 0.3, ota["vbp"] - 0.7)
 
-    os.makedirs(os.path.dirname(GDS), exist_ok=True)
+    os.makedirs(os.path.dirname(args.gds), exist_ok=True)
     out = gdstk.Library("pga_lib")
     out.add(top, *top.dependencies(True))
-    out.write_gds(GDS)
+    out.write_gds(args.gds)
 
 
 if __name__ == "__main__":
