@@ -6,7 +6,7 @@ CONFIG  := signoff/peplix.toml
 CORNER  ?= tt
 CORNERS := tt ss_hot ff_cold ss_cold
 
-.PHONY: all gmid gmid-build test frame sim signoff review review-vpix review-ron review-ota pending
+.PHONY: all gmid gmid-build test frame sim signoff review review-vpix review-ron review-ota review-margins crossings pending layout
 
 all: test
 
@@ -28,6 +28,10 @@ frame:
 # one bench at one corner: make sim BENCH=gain CORNER=ss_cold
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# PGA layout, written to build/gds/pga.gds
+layout:
+	$(PYTHON) layout/pga.py
 
 signoff: gmid-build
 	signoff run $(CONFIG)
@@ -53,3 +57,18 @@ review-ota:
 	for corner in ss_cold ss_hot; do \
 	  signoff sim $(CONFIG) ota_open_loop --corner $$corner | tee build/review/ota_$$corner.log; \
 	done
+
+# operating margins at the signal extremes, logged under build/review
+review-margins:
+	@mkdir -p build/review
+	for corner in ss_hot ss_cold; do \
+	  signoff sim $(CONFIG) review_margins --corner $$corner --schematic -j 1 \
+	    --out build/review/margins.$$corner | tee build/review/margins_$$corner.log; \
+	  grep -E '^[a-z][a-z0-9_]* = ' build/review/margins.$$corner/spec/review_margins/$$corner/run.log \
+	    | tee -a build/review/margins_$$corner.log; \
+	done
+
+# block and row benches at the crossings of the specification's ranges,
+# logged under build/review/crossings and not run by CI
+crossings:
+	sh review/crossings.sh

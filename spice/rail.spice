@@ -25,9 +25,12 @@ XC1_3    filter   vss  sky130_fd_pr__cap_mim_m3_1  w=29 l=29
 
 * power-up bypass
 * The diode charges the filter to within about one threshold of VDD during
-* power-up and carries no current afterwards, because the filter has no DC
-* load. Its conductance near zero bias stays far below that of the resistor.
-XMB      filter   filter   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
+* power-up and carries no DC current afterwards, because the filter has no DC
+* load. After a supply step its leakage near zero bias moves the filter, so
+* it is narrow. 400 ns after a 20 mV step at fs, 1.71 V, 70 C it carries
+* 4.7 nA, half the current of the filter resistor, where 2/0.35 carried
+* 42 nA. A weaker diode slows the power-up further.
+XMB      filter   filter   vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.5   ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * second low-pass section
 * A second pole near 1 us flattens the first microsecond of a supply step,
@@ -41,11 +44,15 @@ XR2_6    lower5   bias     vss  sky130_fd_pr__res_high_po_0p35  l=150
 XC2_1    bias     vss  sky130_fd_pr__cap_mim_m3_1  w=22 l=22
 
 * native cascode follower
-* A single native at gm/gds near 18 (nfet_03v3_nvt table, L 0.9) passes about
-* 5% of a supply step to its source. The cascode holds the follower drain, and
-* the ratio of the two widths sets both drain voltages near 0.15 to 0.25 V.
-XMC      middle   bias     vdd      vss  sky130_fd_pr__nfet_03v3_nvt  w=16   l=0.9  nf=2  ad=4.64  as=4.64  pd=17.16 ps=33.16
-XMN      vpix     bias     middle   vss  sky130_fd_pr__nfet_03v3_nvt  w=4    l=0.9         ad=1.16  as=1.16  pd=8.58  ps=8.58
+* Both gates sit on the filtered VDD, so the cascode XMC saturates only while
+* its own Vgs exceeds its Vdsat, and the follower XMN only while its Vgs
+* exceeds that of XMC by its Vdsat. The 3.3 V native stops at L 0.9, and two
+* of them could not do both at every corner at any width ratio without
+* pulling vpix down. The follower is therefore the 5 V native at L 1.5, whose
+* threshold is about 70 mV above that of the cascode. Both are wide to keep
+* their Vdsat between 0.07 and 0.16 V.
+XMC      vdd      bias     middle   vss  sky130_fd_pr__nfet_03v3_nvt  w=100  l=0.9  nf=4  ad=21.75 as=14.5  pd=151.74 ps=101.16
+XMN      middle   bias     vpix     vss  sky130_fd_pr__nfet_05v0_nvt  w=100  l=1.5  nf=4  ad=14.5  as=21.75 pd=101.16 ps=151.74
 
 * rail decoupling
 XCV      vpix     vss  sky130_fd_pr__cap_mim_m3_1  w=30 l=30
