@@ -6,7 +6,7 @@ CONFIG  := signoff/peplix.toml
 CORNER  ?= tt
 CORNERS := tt ss_hot ff_cold ss_cold
 
-.PHONY: all gmid gmid-build test frame sim signoff review review-vpix review-ron review-ota review-margins crossings pending layout
+.PHONY: all gmid gmid-build test frame sim signoff review review-vpix review-ron review-ota review-margins review-order crossings pending layout
 
 all: test
 
@@ -40,7 +40,7 @@ pending:
 	@cat signoff/pending
 
 # design-review runs, logged under build/review
-review: review-vpix review-ron review-ota
+review: review-vpix review-ron review-ota review-margins review-order
 
 review-vpix:
 	@mkdir -p build/review
@@ -56,6 +56,13 @@ review-ota:
 	@mkdir -p build/review
 	for corner in ss_cold ss_hot; do \
 	  signoff sim $(CONFIG) ota_open_loop --corner $$corner | tee build/review/ota_$$corner.log; \
+	done
+
+# edge order of the signal sample at the four corners
+review-order:
+	@mkdir -p build/review
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) review_sample_order --corner $$corner --schematic | tee build/review/order_$$corner.log; \
 	done
 
 # operating margins at the signal extremes, logged under build/review
