@@ -5,7 +5,8 @@
 """Run the PGA-alone gain testbench and read vg's coupling from the netlist.
 
 The PGA sees a bench column source through the column line's impedance and
-drives 1 pF, with its bias lines from the bias cell. A dark frame and a
+drives 1 pF, with its bias lines from the column's bias cell. The bias cell is
+read from its schematic as part of the bench, because only the PGA is drawn. A dark frame and a
 half-scale frame run in sequence on the one PGA. The vg-to-output figure is
 the wiring capacitance that the extraction places between vg and either side
 of the output (out and fb), beyond the share that it gives every MIM unit.
@@ -19,6 +20,7 @@ import sys
 
 FIGURES = ("x4_error_pct", "x4_swing_v")
 OUTPUT_NETS = ("out", "fb")
+BIAS = pathlib.Path(__file__).resolve().parents[1] / "spice" / "bias.spice"
 CF_UNITS = 2
 CIN_UNITS = 8
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
@@ -27,6 +29,7 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
 DECK = """PEPLIX PGA gain testbench: x4 CDS gain of the PGA alone
 .include {header}
 .include {netlist}
+.include {bias}
 
 vdd vdd 0 {{vdd}}
 
@@ -186,7 +189,9 @@ def main():
     try:
         coupling, coupling_total, unit_share = vg_out_ff(netlist.read_text())
         deck = folder / "pga_gain.sp"
-        deck.write_text(DECK.format(header=header, netlist=netlist, step="0.05n"))
+        if not BIAS.is_file():
+            raise BenchError(f"no bias cell at {BIAS}")
+        deck.write_text(DECK.format(header=header, netlist=netlist, bias=BIAS, step="0.05n"))
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
                              text=True, timeout=1800)
         (folder / "pga_gain.log").write_text(run.stdout + run.stderr)
