@@ -124,97 +124,441 @@ whose logs land in ``build/review`` and whose results are listed in section 3.
      - A 10 fF out-to-vg parasitic in the drawn array lowers the x4 gain by
        about 1.2% while every schematic row passes.
      - serious
-     - The PGA layout must run the dark and half-scale gain frames on the
-       extracted netlist in both ranges at every corner, gated at 1% less the
-       3-sigma mismatch allowance.
-     - not built yet: listed in signoff/pending with the PGA layout
+     - The PGA is drawn with a shielded vg and a vcm ring on the Cf bottom
+       plates, and the gain frames run on its extraction in both ranges at
+       every corner.
+     - gain_x1 and gain_x4 (30 mismatch samples at each of the four corners,
+       extracted PGA); pga_gain_x4 and pga_vg_out_coupling in the PGA's own
+       configuration; the planted fault vg_strap_unshielded
 
 Findings C1 and C2 came from a second reading of the plan. C1 held: with the
 row driver moved to the raw supply, supply_step gave 5.2 mV at tt, 6.5 mV at
 ss_hot and ss_cold against 1 mV (schematic, one run outside CI). With the
-filtered row driver the worst is 0.39 mV. C2 cannot be run until the PGA is
-drawn.
+filtered row driver the worst was 0.39 mV. C2 is closed on the drawn PGA: its
+extraction leaves 0.30 fF of wiring from vg to the output beyond the units'
+own plate capacitance, and the nominal x4 error is -0.19% at tt, inside the
+0.53% that 1% less the 3-sigma unit-mismatch allowance leaves.
 
-2. Simulation time
+2. Review of the first transistor cut
+-------------------------------------
+
+The landed column was reviewed by simulation on the schematic at the four
+corners and at the crossings of the specification's ranges. The findings and
+their repairs are listed below. Figures after the fix are from the column with
+the drawn PGA extracted unless a figure names the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - supply_step moved x4 out by 3.80 mV at ff and 6.67 mV at fs, 1.71 V,
+       70 C, because the short storage-side PMOS leaked out of the held node.
+     - serious
+     - Gate switch at L 0.25 and storage reset at L 0.35. The shift is
+       0.64 mV at fs and 0.74 mV at ff there.
+     - corners fs_hot_low and ff_hot_low of the sign-off, where every row
+       without its own corner list runs; row supply_step_crossings
+   * - D2
+     - A 20 mV step at 200 ns, before the gate, reaches x4 out at 0.7 V/V
+       (14.4 mV at tt) through charge sharing after the reset sample.
+     - serious
+     - None yet. Outside the specification's window; it needs an active
+       quiet reset level with its own review.
+     - supply_step prints pre_gate_shift_mv; stretch row
+       supply_step_pre_gate; listed in signoff/pending
+   * - D3
+     - The gain rows passed on two cancelling errors, OTA finite gain
+       (-0.42 to -0.63%) and hold injection (+0.34 to +0.85%).
+     - serious
+     - Bottom-plate sampling on XSB (section 3), then the OTA raised to
+       68.5 dB at ss_hot over 0.54 to 1.16 V. Hold share at most 0.011%
+       (schematic), pre-hold error -0.12 to -0.20%.
+     - gain prints x1 and x4 prehold_error_pct and hold_pct; gain rows;
+       review_sample_order (``make review-order``); ota_open_loop
+   * - D4
+     - Each fF from vg to out lowers x4 gain by about 0.12%, and 5 fF takes
+       the slow corners to the limit under mismatch.
+     - serious
+     - vg strap on metal 5 over a vss strip, vcm mesh around the Cf bottom
+       plates, 0.30 fF beyond the units' own plate capacitance.
+     - pga_vg_out_coupling (at most 1 fF) and pga_gain_x4; planted fault
+       vg_strap_unshielded
+   * - D5
+     - OTA PMOS source and cascode kept 91 to 98 mV at out 1.1 V, ss_hot; the
+       follower 98 mV; the rail's narrow native was in triode.
+     - moderate
+     - OTA drains re-biased (PMOS source 190 mV, cascode 143 mV), rail
+       follower as a 5 V native under the 3.3 V cascode (follower 220 mV,
+       natives 53 and 139 mV at ss_hot).
+     - review_margins (``make review-margins``), section 7
+   * - D6
+     - A 0.5 ns step moved x4 gain by 0.13% and the lifetime by 0.017 ns.
+     - moderate
+     - Per-bench steps, section 4.
+     - the step study of section 4
+   * - D7
+     - Vloop and the wire estimates sat inside the PGA schematic.
+     - moderate
+     - Port fb for the feedback side, loop broken outside the cell in the
+       stability bench, wire estimates removed.
+     - stability on the extracted PGA; LVS of the PGA
+   * - D8
+     - XMC's areas did not match its fingers.
+     - minor
+     - Areas written for nf = 4 with the shared node on the inner stripes.
+     - none beyond the schematic itself
+   * - D9
+     - The power-up diode carried 42.5 nA after a step at fs, 1.71 V, 70 C.
+     - minor
+     - pfet_01v8_lvt 0.42/0.5, 4.7 nA, filter node moves 1.0 mV instead of
+       4.3 mV. vpix power-up grew to 67.6 us at ss_cold.
+     - supply_step at fs_hot_low; vpix power-up on the pending list
+
+3. Review of the sampling change
+--------------------------------
+
+Bottom-plate sampling is a new switch phase. The eight Cin top plates form
+their own net, cintop, which an NMOS-only switch (XSB, nfet_01v8_lvt 4/0.15)
+joins to vg. An inverter chain inside the PGA derives early (drives XSB),
+a long-channel delay stage, late and late_b (drive the input gate) from shs.
+At the signal sample XSB opens at the virtual-ground level and the input gate
+opens 2.0 to 3.8 ns later into a Cin that floats at both plates. The changed
+plan, with the OTA, bias, pixel and rail changes made with it, was reviewed by
+one reviewer who received only the specification and that plan, worked its
+cases by hand and in small decks of their own, and did not see the project's
+netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With the plan's 0.17 V per device the folding sinks keep about 0.18 V
+       and the OTA gives 61.5 to 63.1 dB at out 0.54 V and 1.71 V, 70 C,
+       which with the plan's 3-sigma mismatch allowance puts x4 at 1.2%.
+     - moderate
+     - Sink drains at 0.27 V and PMOS source drops at 0.32 V at tt. The
+       lowest gain is 68.5 dB at ss_hot and 67.99 to 71.0 dB at the
+       crossings. Measured x4 mismatch is far below the allowance (worst
+       -0.24% over 30 samples at tt).
+     - ota_open_loop in ``make crossings``; gain rows with 30 samples at
+       the four corners
+   * - F2
+     - The input pair puts about 0.49 pF on vg, so the x4 feedback factor is
+       0.178, not 0.19, and the hold factor near 0.62, not 1.
+     - minor
+     - Budget restated. The stability bench uses the real OTA and array, so
+       its hold case carries that capacitance.
+     - stability (pm_hold 68 to 72 degrees)
+   * - F3
+     - The supply-step lines are off: vpix 0.14 to 0.20 mV, the n-well path
+       0.16 to 0.18 mV, switch drive 0.07 to 0.10 mV, about 0.64 to 0.75 mV
+       in all against 1 mV.
+     - minor
+     - Lines restated from measurement: at tt about 0.49 mV comes through
+       the column, most of it the storage node's coupling (0.5% of the
+       step), and 0.17 mV from the PGA, 0.66 mV in all.
+     - supply_step at every corner and at the two crossing corners
+
+The reviewer found the edge order sound at every corner and crossing, the
+remaining injection signal-independent (at most 0.003% over a 125 mV column
+step), the hold drift under 10 uV, and nothing new that depends on matching.
+Not checked there: the layout coupling of cintop, the OTA's supply rejection
+with the real bias, the rail's power-up, and mismatch by simulation.
+
+4. Bench time step
 ------------------
 
-One frame testbench (three columns over 1 us) takes about 5 s at tt. The
-whole ``signoff run signoff/peplix.toml`` runs about 350 one-microsecond
-frames over the four corners, the 30 mismatch samples and the planted fault,
-in 2.5 to 3.5 minutes on 8 cores (about 13 CPU minutes), against the 30
-minute budget of CI.
-
-3. Review runs
---------------
-
-The review runs below were made on the schematic with ``signoff sim`` through
-the make targets named. Misses are listed in signoff/pending.
-
-The vpix power-up run (``make review-vpix``, finding R1) starts the whole
-column from zero with a 1 us supply ramp and reports when vpix stays within
-5 mV of its final value.
+Each row bench uses a maximum step at which halving it moves its figure by
+less than a tenth of that row's margin. The study below was run at tt on the
+schematic, each pair of steps on one frozen netlist.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - vpix settling (us)
-     - vpix final (V)
-     - col final (V)
-   * - tt
-     - 41.4
-     - 1.269
-     - 0.918
-   * - ss_hot
-     - 52.6
-     - 1.166
-     - 0.815
-   * - ff_cold
-     - 28.5
-     - 1.376
-     - 1.023
-   * - ss_cold
-     - 60.2
-     - 1.151
-     - 0.801
+   * - Bench
+     - Figure
+     - Chosen step
+     - At the chosen step
+     - At half of it
+     - Tenth of the margin
+   * - frame
+     - lifetime_ns
+     - 0.05 ns
+     - 4.24411
+     - 4.24410
+     - 0.0073
+   * - gain
+     - x4_error_pct
+     - 0.25 ns
+     - -0.13765
+     - -0.13752
+     - 0.086
+   * - settling
+     - settle_ns
+     - 0.2 ns
+     - 184.53
+     - 184.56
+     - 6.5
+   * - supply_step
+     - output_shift_mv
+     - 0.25 ns
+     - 0.6613
+     - 0.6591
+     - 0.034
+   * - light_pulse
+     - leak_pct
+     - 0.5 ns
+     - 0.00021
+     - 0
+     - 0.1
+   * - inl
+     - x1_pct, x4_pct
+     - 0.5 ns
+     - 0.0784, 0.0056
+     - 0.0785, 0.0058
+     - 0.042
+   * - supply
+     - idd_ua
+     - 0.5 ns
+     - 213.43
+     - 213.43
+     - 8.7
 
-The bias and the PGA come up with the column in every corner (out settles at
-vcm). vpix settles later than the 50 us of the plan at ss_hot and ss_cold,
-and at ss_cold it sits 90 mV above the 1.06 V that keeps the follower
-saturated at the reset level.
+The frame step is set by the gate edges (at 0.1 ns the lifetime moved by
+0.017 ns). The supply_step figure is a difference between columns on one time
+grid and hardly depends on the step. The noise and stability benches have no
+transient. The light_pulse, inl and supply rows were studied on the first
+cut's PGA, whose step sensitivity was larger than the present one's.
 
-The switch run (``make review-ron``, finding R2) sweeps copies of the PGA
-switches over the column range at ss_cold. The input transmission gate peaks
-at 0.97 kohm at 0.91 V, where its NMOS half is at 9.1 kohm and its PMOS half
-at 1.0 kohm. The output transmission gate peaks at 2.05 kohm at 1.0 V and the
-reset switch is 566 ohm.
+5. Crossings
+------------
 
-The OTA run (``make review-ota``, findings R3, R4 and R14) holds the OTA in a
-DC servo on the real bias cell and reads its open-loop gain at outputs of
-0.54, 0.85 and 1.16 V.
+``make crossings`` runs every block's shortest bench and every row bench once,
+outside CI, at six crossings of the specification's ranges, with the PGA
+extracted. Both passive crossings sit at 1.71 V and 70 C, where leakage is
+highest and headroom least: fast devices meet the slowest filter and largest
+capacitors (res and cap high), slow devices the fastest filter and smallest
+capacitors (res and cap low). All 84 runs completed. The results are given
+below, and every row is met at every crossing except the stretch row
+supply_step_pre_gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 1.71 V, 70 C
+     - ss, 1.89 V, 0 C
+     - sf, 1.71 V, 70 C
+     - fs, 1.71 V, 70 C
+     - ff, rc high
+     - ss, rc low
+   * - frame lifetime (ns)
+     - 4.257
+     - 4.243
+     - 4.262
+     - 4.242
+     - 4.264
+     - 4.234
+   * - supply_step (mV)
+     - 0.742
+     - 0.640
+     - 0.617
+     - 0.641
+     - 0.579
+     - 0.826
+   * - pre-gate step (mV, stretch)
+     - 16.14
+     - 13.01
+     - 13.25
+     - 12.92
+     - 13.24
+     - 15.76
+   * - settling (ns)
+     - 184.2
+     - 187.1
+     - 213.1
+     - 220.3
+     - 213.1
+     - 188.6
+   * - light_pulse (%)
+     - 0.00011
+     - 0.00042
+     - 0.00046
+     - 0.00014
+     - 0.00009
+     - 0.00050
+   * - inl x1 / x4 (%)
+     - 0.0037 / 0.0045
+     - 0.0069 / 0.0055
+     - 0.0078 / 0.0058
+     - 0.0056 / 0.0044
+     - 0.0048 / 0.0042
+     - 0.0118 / 0.0068
+   * - gain x4 / x1 (%, nominal)
+     - -0.234 / -0.082
+     - -0.168 / -0.034
+     - -0.179 / -0.046
+     - -0.206 / -0.069
+     - -0.218 / -0.078
+     - -0.171 / -0.040
+   * - noise (uV rms)
+     - 239
+     - 204
+     - 217
+     - 220
+     - 219
+     - 239
+   * - phase margin (deg)
+     - 72.5
+     - 70.3
+     - 70.5
+     - 71.4
+     - 71.3
+     - 71.7
+   * - OTA lowest gain (dB)
+     - 68.3
+     - 71.0
+     - 68.7
+     - 67.99
+     - 68.3
+     - 68.5
+   * - vpix power-up (us)
+     - 32.2
+     - 67.7
+     - 69.9
+     - 35.7
+     - 50.2
+     - 41.1
+   * - column load at 0.45 V (uA)
+     - 37.3
+     - 41.3
+     - 37.0
+     - 39.2
+     - 37.3
+     - 39.0
+
+Before the storage-side PMOS were lengthened, the fs and ff crossings at
+1.71 V and 70 C failed supply_step (6.67 and 5.18 mV) and fs failed settling
+(415 ns). Both are now corners of the sign-off configuration. Note that in
+this kit's library the fs section gives slow NMOS with fast PMOS, and sf the
+reverse.
+
+6. Simulation time
+------------------
+
+One frame testbench (three columns over 1 us) takes about 17 s at tt with the
+50 ps step, and one gain run (two frames in two ranges) about 20 s on the
+extracted PGA. The gain rows run 30 mismatch samples at each of the four
+corners, 10 CPU minutes a corner. CI_TIME_PLACEHOLDER
+
+7. Review runs
+--------------
+
+The review runs are make targets that log under build/review. Their latest
+results on the present design are given below, each with the run it came
+from. Misses are listed in signoff/pending.
+
+The vpix power-up run (``make review-vpix``, finding R1) starts the whole
+column from zero with a 1 us supply ramp and reports when vpix stays within
+5 mV of its final value. After the rail and diode changes it settles in
+66.5 us at ss_hot and 67.6 us at ss_cold (``signoff sim`` of
+review_vpix_powerup at those corners, schematic), and in 32 to 70 us at the
+crossings (``make crossings``), against about 50 us in the plan.
+
+The OTA run (``make review-ota``, findings R3, R4, R14 and F1) holds the OTA
+in a DC servo on the real bias cell and reads its open-loop gain at outputs of
+0.54, 0.85 and 1.16 V (schematic, ota_open_loop at each corner).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Gain at 0.54 / 0.85 / 1.16 V (dB)
-     - Unity-gain frequency (MHz)
-     - Supply current (uA)
    * - tt
-     - 60.9 / 66.0 / 64.8
-     - 73.5
-     - 133.8
+     - 70.0 / 73.6 / 73.6
    * - ss_hot
-     - 57.1 / 65.6 / 60.1
-     - 70.4
-     - 134.4
+     - 68.5 / 73.8 / 70.7
+   * - ff_cold
+     - 70.2 / 73.0 / 73.6
    * - ss_cold
-     - 62.0 / 66.6 / 63.6
-     - 79.3
-     - 132.8
+     - 71.0 / 74.3 / 73.3
 
-The input pair keeps the loop alive at ss_cold, so R3 holds fixed. The gain
-falls below the 68 dB line of the gain budget at both ends of the swing at
-every corner run. The finite-gain error this leaves is inside the measured
-gain rows (at most 0.48% at any corner), so the rows are met, and the
-shortfall stays listed in signoff/pending.
+The OTA draws 137 uA. The switch run (``make review-ron``, finding R2) gives
+408 ohm for XSB and at most 0.97 kohm for the input transmission gate over the
+column range at ss_cold (schematic).
+
+The sample-order run (``make review-order``) reads when XSB turns off and when
+the input gate first moves at the falling edge of shs, with the bench's 1 ns
+edges (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - XSB off after shs crosses 0.9 V (ns)
+     - Input gate moves (ns)
+     - Order margin (ns)
+   * - tt
+     - 0.19
+     - 2.93
+     - 2.74
+   * - ss_hot
+     - 0.26
+     - 3.85
+     - 3.59
+   * - ff_cold
+     - 0.14
+     - 2.17
+     - 2.03
+   * - ss_cold
+     - 0.31
+     - 4.13
+     - 3.82
+   * - fs, 1.71 V, 70 C
+     - 0.18
+     - 3.14
+     - 2.96
+
+The margins run (``make review-margins``, finding D5) reads Vds - Vdsat at
+the signal extremes with the PGA on its schematic. The smallest margins at
+ss_hot and ss_cold are given below in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device and case
+     - ss_hot
+     - ss_cold
+   * - follower, dark level
+     - 220
+     - 225
+   * - column load, x1 full scale
+     - 128
+     - 148
+   * - rail cascode XMC
+     - 139
+     - 208
+   * - rail follower XMN
+     - 53
+     - 75
+   * - OTA PMOS cascode XMP4, out at 1.16 V
+     - 83
+     - 145
+   * - OTA NMOS cascode XMN4, out at 0.54 V
+     - 143
+     - 197
+
+The row select works in triode by design and keeps 213 mV (ss_hot) and
+160 mV (ss_cold) of overdrive at the dark level.

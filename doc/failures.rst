@@ -5,9 +5,11 @@
 PEPLIX design failures
 ======================
 
-Each entry below is a failure met in simulation while the first transistor
-cut of the column was built, with its cause and the fix taken. Figures are
-from the schematic.
+Each entry below is a failure met in simulation or layout, with its cause and
+the fix taken. Figures in sections 1 and 2 are from the schematic of the first
+transistor cut. Section 3 covers the repairs that followed its review and the
+drawing of the PGA, and says for each figure whether the PGA was schematic or
+extracted.
 
 1. Column circuits
 ------------------
@@ -114,8 +116,98 @@ from the schematic.
        between the two samples.
      - The row driver sits on a 10 us filtered supply in every testbench,
        and that is an integration rule of the column.
+   * - pga_gain_x4 and pga_vg_out_coupling failed in the drawn PGA's
+       sign-off although both figures were met
+     - The bias cell was listed as a cell of that configuration with no
+       layout, so the rows stood on a schematic.
+     - The bench reads the bias cell's schematic as a fixture, and only the
+       PGA is a cell of that configuration.
    * - stability found no unity-gain crossing at ss_cold in the x1, x4 and
        hold configurations
      - The same floating vg, pulled to 0.53 V by switch leakage, put out at
        1.71 V.
      - The same replica bias on shr.
+
+3. Repairs and PGA layout
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Failure
+     - Cause
+     - Fix
+   * - supply_step gave 6.67 mV at fs and 5.18 mV at ff, 1.71 V, 70 C,
+       and settling_x4 read 415 ns at fs, 1.71 V, 70 C (schematic)
+     - The held storage node sits above VDD after a down-step, and the
+       gate switch and storage reset at L 0.15 each leaked 624 pA out of it,
+       so the held output drooped through the read.
+     - Gate switch at L 0.25 and storage reset at L 0.35, 2.5 pA and 0.15 pA.
+       The shift is 0.64 mV at fs and 0.74 mV at ff there (extracted PGA),
+       and both crossings are corners of the sign-off.
+   * - x1 full scale compressed to 0.465 V at ss_cold with the gate switch
+       at L 0.35
+     - The longer gate switch cannot pull the storage node low enough
+       inside the 15 ns gate.
+     - Gate switch at L 0.25, 0.514 V of x1 swing at ss_cold.
+   * - No ratio of two nfet_03v3_nvt rail natives kept both saturated with
+       vpix above 1.17 V at ss_hot
+     - Both gates sit on the filtered VDD and the 3.3 V native stops at
+       L 0.9, so the threshold difference cannot be set by size. About 300
+       sizings over ten corners were swept.
+     - Follower as nfet_05v0_nvt 100/1.5 under a nfet_03v3_nvt 100/0.9
+       cascode. The follower keeps 220 mV of margin at ss_hot and the rail
+       rejects -61 dB at DC.
+   * - The power-up diode carried 41.9 nA after a 20 mV step at fs, 1.71 V,
+       70 C, against the 2 Mohm filter
+     - A wide diode (2/0.35) leaks at 70 C.
+     - pfet_01v8_lvt 0.42/0.5, 4.7 nA. vpix power-up grew to 67.6 us at
+       ss_cold, which stays on the pending list.
+   * - The gain rows passed on two cancelling errors: OTA finite gain -0.42
+       to -0.63% and hold injection +0.34 to +0.85% at x4
+     - The input transmission gate took the signal sample, and its channel
+       charge, which follows the column level, landed on Cf.
+     - Bottom-plate sampling. XSB joins the Cin top plates to vg and opens
+       first on an early copy of shs, and the input gate opens 2 to 4 ns
+       later. The hold share is now at most 0.011% (schematic).
+   * - XSB at 3/0.15 added 14 ns to settling_x4 at ss_hot
+     - Its resistance sits in series with Cin in the exposure loop.
+     - 4/0.15.
+   * - L 1 NMOS cascodes stretched settling_x4 by 22 to 27 ns
+     - Their gate capacitance kicks vbnc by up to 13 mV in a full-scale
+       step, and the lines derived from vbnc recover in about 45 ns.
+     - vbnc decoupled by six 400 um2 MIM units (273, 240 and 216 ns at ss_hot
+       with one, three and six).
+   * - Hold phase margin fell to 58.3 degrees with the fold node lowered for
+       cascode headroom
+     - The 58/2 sinks near triode loaded the mirror node.
+     - Sinks at 29/1, which move the mirror pole up. The hold margin is 68 to
+       72 degrees.
+   * - A 15 uA output branch, tried for gain, gave 255 to 260 ns of settling
+     - It halves the positive slew current.
+     - Not taken.
+   * - supply_step_x4 rose from 0.29 to 0.66 mV at tt with the resized bias
+       and PGA
+     - The old bias moved vbn with VDD and by chance cancelled part of the
+       storage node's own coupling, and XSB's gate sits at VDD during the
+       exposure.
+     - None. The row is met with 0.17 mV or more to spare, and the storage
+       node's coupling stays on the pending list.
+   * - DRC at met4.5 and met5.2 near the vg riser and the vcm patch, and
+       Magic's MIM contact rule on the x1 top plates
+     - Wide metal 4 and 5 need 0.4 um to their neighbours, and via4 may not
+       sit on a capacitor contact.
+     - Patch narrowed, riser moved, jog widened to 2 um, via4 placed in the
+       gaps beside the units.
+   * - Nine dummy units floated, with LVS still passing
+     - The vss chain of the dummies was open at one corner, and LVS drops
+       shorted dummies whatever their net.
+     - Chain closed, found by reading the extraction.
+   * - The xtop trunk coupled 4.0 fF to the delay trunk and 2.4 fF to the
+       clock trunks, and fb 2.4 fF to xtop
+     - Trunks routed side by side in the spine.
+     - xtop leaves the array over the cintop line, and a vss trunk guards fb.
+   * - The reset switch's own strips put 0.50 fF from vg to fb
+     - Its drain and source metal ran side by side along the device.
+     - Shorter strip metal, 0.29 fF.

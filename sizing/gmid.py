@@ -23,6 +23,7 @@ DEVICES = {
     "pfet_01v8": ("p", [0.15, 0.5, 1.0, 2.0]),
     "pfet_01v8_lvt": ("p", [0.35, 0.5, 1.0, 2.0]),
     "nfet_03v3_nvt": ("n", [0.5, 0.6, 0.9]),  # the kit bins it only up to 0.908 um
+    "nfet_05v0_nvt": ("n", [0.9, 1.5, 2.0]),
 }
 
 WIDTH_UM = 5.0

@@ -51,6 +51,9 @@ XC2_1    bias     vss  sky130_fd_pr__cap_mim_m3_1  w=22 l=22
 * pulling vpix down. The follower is therefore the 5 V native at L 1.5, whose
 * threshold is about 70 mV above that of the cascode. Both are wide to keep
 * their Vdsat between 0.07 and 0.16 V.
+* At 40 uA both run near 0.44 A/m, where the tables give gm/ID 19.8 for the
+* cascode (nfet_03v3_nvt, L 0.9) and 20.9 with gm/gds 820 for the follower
+* (nfet_05v0_nvt, L 1.5).
 XMC      vdd      bias     middle   vss  sky130_fd_pr__nfet_03v3_nvt  w=100  l=0.9  nf=4  ad=21.75 as=14.5  pd=151.74 ps=101.16
 XMN      middle   bias     vpix     vss  sky130_fd_pr__nfet_05v0_nvt  w=100  l=1.5  nf=4  ad=14.5  as=21.75 pd=101.16 ps=151.74
 

@@ -10,21 +10,22 @@ gains of 1 and 4 forms the correlated double sample of the reset and signal leve
 the lifetime by rapid lifetime determination with background subtraction,
 tau = dT / ln((N1 - N0) / (N2 - N0)), with N0 a frame without excitation and dT = 5 ns.
 
-This release is the first transistor cut. Every block is a hand-written SPICE subcircuit sized from
-gm/ID tables, and every figure below comes from the schematic. The PGA layout and the Python model
-are not built yet (section 6).
+Every block is a hand-written SPICE subcircuit sized from gm/ID tables. The PGA is drawn by a gdstk
+script (section 5), passes DRC and LVS, and every column testbench simulates its extraction; the other
+blocks are simulated as schematics with junction areas and estimated wire loads. The Python model is not
+built yet (section 7).
 
 ## 1. Block diagram
 
 The column and its testbench sources are shown below.
 
 ```
- bench photodiode      pixel (5T)                     column line                  PGA
- 40 fF, I(t) --pd--> drain, gate switch,   --col--+-- column_load (40 uA)   col --S_in--+-- Cin 8u --+ vg
+ bench photodiode      pixel (5T)                     column line                  PGA (drawn)
+ 40 fF, I(t) --pd--> drain, gate switch,   --col--+-- column_load (40 uA)   col --S_in-- Cin 8u --S_b--+ vg
                      storage reset, C_s,          |                                                 |
                      SF on vpix,                  +-- 63 unselected rows          Cf 2u, +6u at x1 |
                      row select (lvt)                 and wire (1 pF, est.)       (parked at x4)   |
-                                                                                  +-- OTA ---------+-- out (1 pF)
+                                                                                  fb --- OTA ------+-- out (1 pF)
  vdd --> rail (native cascode follower, gate on a 13 us RC from VDD) --> vpix --> SF drains
  iref (10 uA) --> bias (cascode mirror) --> vbn, vbnc, vbp, vbpc --> column_load, OTA
 ```
@@ -34,11 +35,11 @@ The blocks are listed in the next table. Each is one subcircuit file in `spice/`
 
 | Block | File | Contents |
 |---|---|---|
-| pixel | `spice/pixel.spice` | drain, gate switch and storage reset (pfet_01v8, shared storage-side diffusion), C_s (MIM, 72 um2, about 150 fF), SF (nfet_01v8_lvt 3/0.5), row select (nfet_01v8_lvt 16/0.15) |
-| rail | `spice/rail.spice` | two-section poly/MIM low-pass from VDD, power-up diode, native (nfet_03v3_nvt) cascode follower, vpix decoupling |
+| pixel | `spice/pixel.spice` | drain (pfet_01v8 2/0.15), gate switch (0.84/0.25) and storage reset (0.84/0.35) with a shared storage-side diffusion, C_s (MIM, 72 um2, about 150 fF), SF (nfet_01v8_lvt 3/0.5), row select (nfet_01v8_lvt 16/0.15) |
+| rail | `spice/rail.spice` | two-section poly/MIM low-pass from VDD, power-up diode, native follower (nfet_05v0_nvt 100/1.5) under a native cascode (nfet_03v3_nvt 100/0.9), vpix decoupling |
 | column_load | `spice/column_load.spice` | nfet_01v8 36/4 on vbn, about 40 uA |
-| pga | `spice/pga.spice` | lvt input transmission gate, 16 MIM units of 196 um2 (8 Cin, 2 Cf, 6 x1), NMOS-only reset and vg switches, output-side transmission gates, switch drivers, OTA |
-| ota | `spice/ota.spice` | single-ended folded cascode, pfet_01v8_lvt input pair 110/1 with its n-well on the tail, NMOS mirror, about 130 uA |
+| pga | `spice/pga.spice` | lvt input transmission gate, 16 MIM units of 196 um2 (8 Cin, 2 Cf, 6 x1), top-plate sampling switch XSB between the Cin top plates and vg, NMOS-only reset and vg switches, output-side transmission gates, switch drivers with the sampling-edge chain, OTA; drawn in `layout/pga.py` |
+| ota | `spice/ota.spice` | single-ended folded cascode, pfet_01v8_lvt input pair 187/1.25 with its n-well on the tail, NMOS mirror 29/1, cascodes at L 1, about 137 uA |
 | bias | `spice/bias.spice` | wide-swing cascode lines derived in one direction from iref, each line decoupled to its own rail |
 
 ## 2. Pins
@@ -57,6 +58,10 @@ The pins of the column are listed below. Clock levels are 0 and VDD.
 | vcm | Common-mode reference, 0.60 V |
 | iref | Reference current, 10 uA, counted in the supply current |
 | out | CDS output, vcm + G (V_col at reset sample - V_col at signal sample), drives 1 pF |
+
+Inside the column the PGA has one more port, fb, which carries the Cf bottom plates, the reset switch
+and the x1 output-side switches. The top level joins it to out, and the stability testbench breaks the
+loop between the two.
 
 The row driver of sel must be supplied from VDD through a low-pass of at least 10 us. With sel's high
 level on the raw supply, a 20 mV VDD step changes the row select's triode drop between the two samples,
@@ -78,7 +83,9 @@ the excitation.
 | shs falls, signal sample, out holds | 750 ns |
 | next stage reads out | 800 to 980 ns |
 
-Edges are 0.3 ns on gate and gate_b and 1 ns elsewhere, each through 100 ohm.
+Edges are 0.3 ns on gate and gate_b and 1 ns elsewhere, each through 100 ohm. At the falling edge of
+shs the PGA's own driver chain opens the sampling switch XSB first, at the virtual-ground level, and the
+input transmission gate 2.0 to 3.8 ns later, so the input gate's charge stays off Cf.
 
 ## 4. Results
 
@@ -116,17 +123,44 @@ Two curves from schematic runs are kept in `doc/`. `doc/frame_tt.png` shows the 
 the frame bench at tt, and `doc/settling_ss_hot.png` the settling of a 0.5 V step at ss_hot. Both are
 made by `python3 doc/plots.py`.
 
-## 5. Using the repository
+## 5. Layout
+
+The PGA is drawn by `layout/pga.py` in one gdstk script, which places MOS cells made by Magic's own
+sky130 generators, draws the MIM units and every wire, and labels the ports. `make layout` writes
+`build/gds/pga.gds`, which is never committed. The cell measures 193.1 x 129.3 um (24,969 um2).
+
+![PGA layout](doc/pga_layout.png)
+
+The picture is drawn from that GDS by `layout/plot.py`. Its matching and shielding are listed below.
+
+| Part | Arrangement |
+|---|---|
+| Capacitor array | 16 units of 14 x 14 um in a common-centroid 4 x 4 array (8 Cin, 2 Cf on a diagonal, 6 x1 units beside Cf), inside a ring of 20 dummy units on vss |
+| Bottom plates | metal 2 lines to buses below the array, a vcm-tied metal 3 mesh in every gap around the Cf bottom plates |
+| Top plates | cintop on metal 4 straps, vg on metal 5 from the two Cf units over a vss strip to the OTA, xtop on metal 5 down the middle gap |
+| OTA | input pair as one 16-finger device in ABBAABBA order with its n-well on the tail, NMOS mirror as one 8-finger device in ABBA order |
+| Switches | one column beside the array, drivers above the vg switches, a spine of metal 3 trunks with a vss trunk between fb and xtop |
+
+`signoff run signoff/pga.toml` judges the drawn PGA: zero errors in KLayout's deck and in Magic's full
+rules, an LVS match (51 devices, 13 ports; the shorted dummies are dropped), capacitance-only extraction
+(1,339 fF of wiring), and its two rows on the PGA alone. The extraction leaves 0.30 fF of wiring from vg
+to the output beyond the units' own plate capacitance, against the 1 fF line of the gain budget. Magic
+places the metal 4 to metal 3 plate capacitance of every MIM unit beside the unit itself (about 17 fF
+for 196 um2, 4% of the unit). It scales Cin and Cf alike and leaves the gain alone, so the vg-to-output
+figure leaves the Cf units' share of it out, and every extracted simulation sees units about 4% larger.
+
+## 6. Using the repository
 
 The tools below must be on the machine. Only `signoff` judges the design, and only a run that ends in
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
 
 | Tool | Use |
 |---|---|
-| signoff | sign-off command: `signoff run signoff/peplix.toml` runs every testbench at every corner and judges the rows |
+| signoff | sign-off command: `signoff run signoff/pga.toml` judges the drawn PGA, `signoff run signoff/peplix.toml` runs every column testbench at every corner on the extracted PGA and judges the rows |
 | ngspice | simulator of every testbench and of the sizing sweeps |
-| sky130A under $PDK_ROOT | device models |
-| python3 with pytest | measurement code and its tests (`requirements.txt`); matplotlib for `doc/plots.py` |
+| Magic, netgen, KLayout | MOS cells for the layout, and the DRC, LVS and extraction that signoff runs |
+| sky130A under $PDK_ROOT | device models and layout rules |
+| python3 with pytest and gdstk | measurement code and its tests, the layout script (`requirements.txt`); matplotlib for `doc/plots.py` and `layout/plot.py` |
 
 The main job runs the frame bench at tt and prints the lifetime:
 
@@ -136,28 +170,34 @@ The tests of the measurement code run with:
 
     make test
 
-Other targets are `make gmid` (sizing tables into `sizing/tables`), `make sim BENCH=gain CORNER=ss_cold`
-(one testbench at one corner), `make signoff` (the whole sign-off) and `make review` (the design-review
-runs, logged under `build/review`). CI runs `.ci/run`, which installs the Python packages, runs
-`make test`, rebuilds the sizing tables, runs `signoff run signoff/peplix.toml` whole and prints the
-pending list.
+Other targets are `make gmid` (sizing tables into `sizing/tables`), `make layout` (the PGA's GDS),
+`make sim BENCH=gain CORNER=ss_cold` (one testbench at one corner), `make signoff` (the column's
+sign-off), `make review` (the design-review runs, logged under `build/review`) and `make crossings`
+(every block and row testbench at six crossings of the specification's ranges, outside CI). CI runs
+`.ci/run`, which installs the Python packages, runs `make test`, rebuilds the sizing tables and the PGA's
+GDS, runs `signoff run` whole on `signoff/pga.toml` and `signoff/peplix.toml`, and prints the pending
+list.
 
 The repository is laid out as follows.
 
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a block and the top level |
-| `benches/` | ngspice testbenches, the photodiode model, the column fixture and `inl.py` |
+| `benches/` | ngspice testbenches, the photodiode model, the column fixture, `inl.py` and the PGA-alone bench `pga_gain.py` |
+| `layout/` | `pga.py` (the PGA layout) and `plot.py` (its picture) |
 | `sizing/` | `gmid.py` (gm/ID, ID/W, gm/gds and fT sweeps) and its generated tables |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code and the planted faults |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `review/` | the crossing corners and their script |
+| `tests/` | tests of the measurement code, their inputs (`tests/cases`) and the planted faults |
 | `doc/` | design review, design failures, plots |
 
-## 6. Open items
+## 7. Open items
 
-`signoff/pending` lists every row that is not met and every part that is not built. The PGA layout
-(with the extracted settling, supply-step and gain runs), the Python model with its two rows, and the
-planted layout and model faults are not built yet. The OTA's lowest open-loop gain over the output
-swing (57.1 dB at ss_hot and 62.0 dB at ss_cold, `make review-ota`) is below the 68 dB line of the gain
-budget, although the gain and INL rows are met. Design failures met so far are kept in `doc/failures.rst`, and the review
-findings with their covering runs in `doc/design_review.rst`.
+`signoff/pending` lists every row that is not met and every part that is not built. The Python model
+with its two rows and the planted fault that must move a model figure are not built yet. The stretch
+row supply_step_pre_gate misses (14.4 mV at tt for a step before the gate, outside the specification's
+window), and its fix needs an active quiet reset level with its own review. vpix settles in up to 70 us
+after power-up against about 50 us in the plan, and the held storage node takes 0.5% of a supply step
+against the 0.2% line of the supply-step budget, although supply_step_x4 is met. Design failures met so
+far are kept in `doc/failures.rst`, and the review findings with their covering runs in
+`doc/design_review.rst`.
