@@ -461,7 +461,12 @@ reverse.
 One frame testbench (three columns over 1 us) takes about 17 s at tt with the
 50 ps step, and one gain run (two frames in two ranges) about 20 s on the
 extracted PGA. The gain rows run 30 mismatch samples at each of the four
-corners, 10 CPU minutes a corner. CI_TIME_PLACEHOLDER
+corners, 10 CPU minutes a corner. A whole ``.ci/run`` in a clean clone took
+16.3 minutes on 8 cores (106 CPU minutes): 13.3 minutes for the column's
+spec group at six corners with the extracted PGA, 1 minute for its planted
+fault, and under 2 minutes for the PGA's own DRC, LVS, extraction, rows and
+planted fault. That is within the 30 minute budget of CI on this machine; a
+machine with 2 cores would need about three times as long.
 
 7. Review runs
 --------------

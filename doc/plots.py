@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# plots.py  datasheet curves from schematic testbench runs
+# plots.py  datasheet curves from testbench runs
 # ---------------------------------------------------------------------------
 """Run the frame bench at tt and the settling bench at ss_hot through
 `signoff sim`, and draw their waveforms into doc/*.png."""
@@ -50,7 +50,7 @@ def frame_plot():
     lower.set_xlabel("time in frame (ns)")
     lower.legend(loc="lower left", fontsize=8)
     lifetime = next((line.split("lifetime_ns=")[1].split(",")[0] for line in log.splitlines() if "lifetime_ns=" in line), "?")
-    upper.set_title(f"Three x4 frames, schematic, frame bench at tt: lifetime {lifetime} ns", fontsize=9)
+    upper.set_title(f"Three x4 frames, PGA extracted, frame bench at tt: lifetime {lifetime} ns", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "frame_tt.png", dpi=90)
 
@@ -68,7 +68,7 @@ def settling_plot():
     axis.set_xlabel("time in frame (ns)")
     axis.set_ylabel("out - final (mV)")
     settle = next((line.split("settle_ns=")[1].split(",")[0] for line in log.splitlines() if "settle_ns=" in line), "?")
-    axis.set_title(f"x4 settling of a 0.5 V step, schematic, settling bench at ss_hot: {settle} ns", fontsize=9)
+    axis.set_title(f"x4 settling of a 0.5 V step, PGA extracted, settling bench at ss_hot: {settle} ns", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "settling_ss_hot.png", dpi=90)
 

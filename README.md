@@ -89,39 +89,46 @@ input transmission gate 2.0 to 3.8 ns later, so the input gate's charge stays of
 
 ## 4. Results
 
-The table gives the worst figure of each row over the four corners of the specification (tt 1.80 V
-27 C, ss_hot 1.71 V 70 C, ff_cold 1.89 V 0 C, ss_cold 1.71 V 0 C) and, for the gain rows, over 30
-mismatch samples at tt. Every figure is from the schematic with estimated wire loads, made by
-`signoff run signoff/peplix.toml` on this revision.
+The table gives the worst figure of each row over the corners of the sign-off and, for the gain rows,
+over 30 mismatch samples at each of the four corners of the specification. The corners are the
+specification's four (tt 1.80 V 27 C, ss_hot 1.71 V 70 C, ff_cold 1.89 V 0 C, ss_cold 1.71 V 0 C) and two
+crossings held as corners (fs_hot_low and ff_hot_low, 1.71 V 70 C). Every column figure comes from a run
+in which the PGA is its extracted layout and the other blocks are schematics with estimated wire loads,
+made by `signoff run signoff/peplix.toml` in a clean clone of this revision's circuits. The last two rows
+come from `signoff run signoff/pga.toml` on the PGA alone, extracted.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| function_typical, lifetime of a 4.3 ns decay | 4.171 to 4.429 ns | 4.238 ns | tt | schematic |
-| function_corners | 4.085 to 4.515 ns | 4.230 ns | ss_cold | schematic |
-| noise_x4, input-referred, estimate | at most 800 uV rms | 216 uV rms | ss_hot | schematic |
-| gain_x1, under mismatch | within 1% | +0.30% | tt sample 19 | schematic |
-| gain_x4, under mismatch | within 1% | +0.44% | tt sample 9 | schematic |
-| gain_x1_corners (project row) | within 1% | +0.48% | ff_cold | schematic |
-| gain_x4_corners (project row) | within 1% | +0.39% | tt | schematic |
-| settling_x4, 0.5 V step to 0.1% | at most 250 ns | 222.9 ns | ss_hot | schematic (PGA not drawn) |
-| supply_step_x4, 20 mV square | at most 1 mV | 0.39 mV | ff_cold | schematic (PGA not drawn) |
-| light_pulse, pulse 2 ns before the gate | at most 1% | 0.0006% | ss_cold | schematic |
-| inl_x1 | at most 0.5% of 0.5 V | 0.105% | ff_cold | schematic |
-| inl_x4 | at most 0.5% of 0.5 V | 0.023% | ss_hot | schematic |
-| supply_current | at most 300 uA | 213.4 uA | tt | schematic |
-| stability, worst phase margin | at least 60 deg | 63.2 deg | ss_cold | schematic |
+| function_typical, lifetime of a 4.3 ns decay | 4.171 to 4.429 ns | 4.252 ns | tt | PGA extracted |
+| function_corners | 4.085 to 4.515 ns | 4.238 ns | ss_cold | PGA extracted |
+| noise_x4, input-referred, estimate | at most 800 uV rms | 239 uV rms | ff_hot_low | PGA extracted |
+| gain_x1, under mismatch | within 1% | -0.109% | ff_cold sample 20 | PGA extracted |
+| gain_x4, under mismatch | within 1% | -0.267% | ff_cold sample 25 | PGA extracted |
+| settling_x4, 0.5 V step to 0.1% | at most 250 ns | 220.3 ns | fs_hot_low | PGA extracted |
+| supply_step_x4, 20 mV square | at most 1 mV | 0.742 mV | ff_hot_low | PGA extracted |
+| light_pulse, pulse 2 ns before the gate | at most 1% | 0.0006% | ss_cold | PGA extracted |
+| inl_x1 | at most 0.5% of 0.5 V | 0.0085% | ss_cold | PGA extracted |
+| inl_x4 | at most 0.5% of 0.5 V | 0.0063% | ss_hot | PGA extracted |
+| supply_current | at most 300 uA | 226.2 uA | tt | PGA extracted |
+| stability, worst phase margin | at least 60 deg | 70.4 deg | ss_cold | PGA extracted |
 | lifetime_agreement | at most 3% | not measured | | model not built |
 | lifetime_noise (stretch) | at most 5% | not measured | | model not built |
+| supply_step_crossings (project row) | at most 1 mV | 0.742 mV | ff_hot_low | PGA extracted |
+| supply_step_pre_gate (project stretch row) | at most 1 mV | 16.3 mV, missed | ff_cold | PGA extracted |
+| pga_gain_x4, PGA alone | within 1% | -0.217% | ff_cold | extracted |
+| pga_vg_out_coupling (project row) | at most 1 fF | 0.30 fF | every corner | extracted |
 
-The project rows gain_x1_corners and gain_x4_corners hold the gain limits at every corner with nominal
-devices, because the locked gain rows sample mismatch at tt only. The noise figure is an estimate:
+The gain bench prints the two terms of each range's error apart. At tt on the extracted PGA the x4
+error just before the hold is -0.196% and the hold's share +0.004%, and at x1 -0.087% and +0.031%
+(`signoff sim signoff/peplix.toml gain --corner tt --samples 0`). The noise figure is an estimate:
 ngspice devices are silent in transient, so `.noise` of the exposure configuration is weighted by the
 CDS transfer 4 sin^2(pi f 450 ns) and the kT/C frozen at photodiode reset, gate-switch opening, storage
-reset and both samples is added with capacitances measured in the same run.
+reset and both samples is added with capacitances measured in the same run. The PGA's switches stay in
+the `.noise` sum, because the extraction carries no device names, so their noise is counted twice.
 
-Two curves from schematic runs are kept in `doc/`. `doc/frame_tt.png` shows the three x4 frames of
-the frame bench at tt, and `doc/settling_ss_hot.png` the settling of a 0.5 V step at ss_hot. Both are
-made by `python3 doc/plots.py`.
+Two curves are kept in `doc/`. `doc/frame_tt.png` shows the three x4 frames of the frame bench at tt,
+and `doc/settling_ss_hot.png` the settling of a 0.5 V step at ss_hot, both with the PGA extracted. Both
+are made by `python3 doc/plots.py`.
 
 ## 5. Layout
 
