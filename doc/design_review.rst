@@ -465,8 +465,8 @@ corners, 10 CPU minutes a corner. A whole ``.ci/run`` in a clean clone took
 16.3 minutes on 8 cores (106 CPU minutes): 13.3 minutes for the column's
 spec group at six corners with the extracted PGA, 1 minute for its planted
 fault, and under 2 minutes for the PGA's own DRC, LVS, extraction, rows and
-planted fault. That is within the 30 minute budget of CI on this machine; a
-machine with 2 cores would need about three times as long.
+planted fault. That is within the 30 minute budget of CI on this machine. On a machine
+with 2 cores the same run would take near 55 minutes.
 
 7. Review runs
 --------------
