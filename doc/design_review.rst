@@ -232,7 +232,9 @@ opens 2.0 to 3.8 ns later into a Cin that floats at both plates. The changed
 plan, with the OTA, bias, pixel and rail changes made with it, was reviewed by
 one reviewer who received only the specification and that plan, worked its
 cases by hand and in small decks of their own, and did not see the project's
-netlists.
+netlists. After that review the gate switch went from L 0.35 to L 0.25 to keep the
+x1 range at ss_cold, and the power-up diode from 0.42/2 to 0.42/0.5 to
+shorten power-up. Neither was reviewed again.
 
 .. list-table::
    :header-rows: 1

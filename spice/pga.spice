@@ -17,14 +17,14 @@ XDGN   gain1 gain4 vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29
 * gate moves. The long-channel stage between them holds that order by 2.0 ns
 * at ff_cold, while early falls below vg 0.14 ns after shs crosses 0.9 V.
 XDSP   shs_b shs   vdd   vdd   sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ as XDRP
-XDSN   shs_b shs   vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XDSN   shs_b shs   vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ minimum size, one inverter load
 XDEP   early shs_b vdd   vdd   sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ drives the sampling switch gate
-XDEN   early shs_b vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XDEN   early shs_b vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ pulls XSB off within 0.3 ns
 XDDP   delay early vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.122 as=0.122 pd=1.42  ps=1.42   $ delay stage, long channel
 XDDN   delay early vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42  ps=1.42   $ delay stage, long channel
-XDLP   late  delay vdd   vdd   sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XDLP   late  delay vdd   vdd   sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2:1 over the NMOS, restores a sharp edge
 XDLN   late  delay vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ drives the input NMOS gate
-XDBP   late_b late vdd   vdd   sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XDBP   late_b late vdd   vdd   sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ as XDLP
 XDBN   late_b late vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ drives the input PMOS gate
 
 * ---------------------------------------------------------------------------
