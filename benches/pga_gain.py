@@ -5,9 +5,9 @@
 """Run the PGA-alone gain testbench and read vg's coupling from the netlist.
 
 The PGA sees a bench column source through the column line's impedance and
-drives 1 pF, with its bias lines from the column's bias cell. The bias cell is
-read from its schematic as part of the bench, because only the PGA is drawn. A dark frame and a
-half-scale frame run in sequence on the one PGA. The vg-to-output figure is
+drives 1 pF, with its bias lines from the column's bias cell, which is read
+from its schematic as part of the bench because only the PGA is drawn. A dark
+frame and a half-scale frame run in sequence on the one PGA. The vg-to-output figure is
 the wiring capacitance that the extraction places between vg and either side
 of the output (out and fb), beyond the share that it gives every MIM unit.
 """
@@ -66,7 +66,7 @@ cout out 0 1p
 .control
 set num_threads=1
 save v(out) v(col)
-tran 0.01n 1950n 0 {step}
+tran 0.01n 1950n 0 0.05n
 let rd = -1
 let sd = -1
 let rh = -1
@@ -191,7 +191,7 @@ def main():
         deck = folder / "pga_gain.sp"
         if not BIAS.is_file():
             raise BenchError(f"no bias cell at {BIAS}")
-        deck.write_text(DECK.format(header=header, netlist=netlist, bias=BIAS, step="0.05n"))
+        deck.write_text(DECK.format(header=header, netlist=netlist, bias=BIAS))
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
                              text=True, timeout=1800)
         (folder / "pga_gain.log").write_text(run.stdout + run.stderr)
