@@ -5,8 +5,10 @@ PEPLIX noise testbench: input-referred estimate at x4, dark
 * An estimate, because ngspice devices are silent in transient. The frozen
 * kT/C terms use capacitances measured in this run, and the .noise part is
 * weighted by the CDS transfer 4 sin^2(pi f dt) with dt = 450 ns between the
-* samples. Pixel switches and PGA sampling switches are taken out of the
-* .noise sum, because their noise is the frozen kT/C that is counted apart.
+* samples. The pixel switches are taken out of the .noise sum, because their
+* noise is the frozen kT/C that is counted apart. The PGA's switches stay in,
+* because its extraction carries no device names, so their noise is counted
+* twice.
 
 .include photodiode.inc
 .include ../spice/peplix.spice

@@ -10,6 +10,9 @@ from its schematic as part of the bench because only the PGA is drawn. A dark
 frame and a half-scale frame run in sequence on the one PGA. The vg-to-output figure is
 the wiring capacitance that the extraction places between vg and either side
 of the output (out and fb), beyond the share that it gives every MIM unit.
+
+The model bench runs the same deck on the column's netlist, which already
+holds the bias cell, and reads the dark output and the column step as well.
 """
 
 import os
@@ -23,13 +26,15 @@ OUTPUT_NETS = ("out", "fb")
 BIAS = pathlib.Path(__file__).resolve().parents[1] / "spice" / "bias.spice"
 CF_UNITS = 2
 CIN_UNITS = 8
+# range name: gain4 level and nominal gain
+RANGES = {"x4": ("{vdd}", 4), "x1": ("0", 1)}
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
             "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
-DECK = """PEPLIX PGA gain testbench: x4 CDS gain of the PGA alone
+DECK = """PEPLIX PGA gain testbench: {range_name} CDS gain of the PGA alone
 .include {header}
 .include {netlist}
-.include {bias}
+{bias_include}
 
 vdd vdd 0 {{vdd}}
 
@@ -52,7 +57,7 @@ ccolumn col 0 1p
 * ---------------------------------------------------------------------------
 vshr  dshr  0 pulse({{vdd}} 0 300n 1n 1n 698n 1u)
 vshs  dshs  0 pulse({{vdd}} 0 750n 1n 1n 248n 1u)
-vgain dgain 0 {{vdd}}
+vgain dgain 0 {gain_level}
 rshr  dshr  shr   100
 rshs  dshs  shs   100
 rgain dgain gain4 100
@@ -80,10 +85,12 @@ meas tran sh find v(col) at=1750.5n
 meas tran od avg v(out) from=880n to=920n
 meas tran oh avg v(out) from=1880n to=1920n
 let step = (rh - sh) - (rd - sd)
-let x4_error = 100 * ((oh - od) / step / 4 - 1)
+let gain_error = 100 * ((oh - od) / step / {nominal} - 1)
 let swing = oh - od
-echo "x4_error_pct = $&x4_error"
-echo "x4_swing_v = $&swing"
+echo "{range_name}_error_pct = $&gain_error"
+echo "{range_name}_swing_v = $&swing"
+echo "{range_name}_dark_v = $&od"
+echo "{range_name}_step_v = $&step"
 .endc
 .end
 """
@@ -163,6 +170,16 @@ def vg_out_ff(text):
     return total - CF_UNITS * unit, total, unit
 
 
+def deck_text(header, netlist, bias=BIAS, range_name="x4"):
+    """The deck for one range, with the bias cell read from bias unless None."""
+    if range_name not in RANGES:
+        raise BenchError(f"no range {range_name!r}")
+    gain_level, nominal = RANGES[range_name]
+    bias_include = f".include {bias}" if bias is not None else "* bias cell from the netlist"
+    return DECK.format(header=header, netlist=netlist, bias_include=bias_include,
+                       gain_level=gain_level, nominal=nominal, range_name=range_name)
+
+
 def figures(log):
     found = {}
     for line in log.splitlines():
@@ -191,7 +208,7 @@ def main():
         deck = folder / "pga_gain.sp"
         if not BIAS.is_file():
             raise BenchError(f"no bias cell at {BIAS}")
-        deck.write_text(DECK.format(header=header, netlist=netlist, bias=BIAS))
+        deck.write_text(deck_text(header, netlist))
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
                              text=True, timeout=1800)
         (folder / "pga_gain.log").write_text(run.stdout + run.stderr)

@@ -100,8 +100,9 @@ whose logs land in ``build/review`` and whose results are listed in section 3.
    * - R12
      - CDS leaves C_pd / C_tot of the storage reset noise.
      - minor
-     - Term added to the noise estimate.
-     - noise (kTC_storage term)
+     - Term added to the noise estimate and to the model.
+     - noise (kt_storage term); the model's own kt_storage term and its
+       tests
    * - R13
      - A read window to 1000 ns meets the next shr rise.
      - minor

@@ -82,3 +82,19 @@ def test_main_with_missing_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
     assert pga_gain.main() == 1
+
+
+def test_deck_reads_bias_unless_told_not_to():
+    with_bias = pga_gain.deck_text("h.spice", "n.spice")
+    assert f".include {pga_gain.BIAS}" in with_bias
+    without = pga_gain.deck_text("h.spice", "n.spice", bias=None)
+    assert ".include" in without and str(pga_gain.BIAS) not in without
+
+
+def test_deck_ranges_set_gain_pin_and_nominal():
+    x4 = pga_gain.deck_text("h.spice", "n.spice", range_name="x4")
+    x1 = pga_gain.deck_text("h.spice", "n.spice", range_name="x1")
+    assert "vgain dgain 0 {vdd}" in x4 and "/ 4 - 1)" in x4 and 'echo "x4_dark_v' in x4
+    assert "vgain dgain 0 0" in x1 and "/ 1 - 1)" in x1 and 'echo "x1_step_v' in x1
+    with pytest.raises(pga_gain.BenchError):
+        pga_gain.deck_text("h.spice", "n.spice", range_name="x2")

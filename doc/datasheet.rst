@@ -1,0 +1,387 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  PEPLIX column datasheet
+.. ---------------------------------------------------------------------------
+
+PEPLIX time-gated fluorescence-lifetime pixel column
+====================================================
+
+1. Description and block diagram
+--------------------------------
+
+PEPLIX is one column of a time-gated fluorescence-lifetime imager in SKY130,
+made for a point-of-care diagnostic chip. It runs from a single supply of 1.71
+to 1.89 V over 0 to 70 C. Each frame integrates the photocharge of a short
+exposure gate and delivers it as a correlated double sample at the output,
+with a gain of 1 or 4.
+
+The five-transistor pixel holds its photodiode at VDD through a PMOS drain
+outside the gate. When the gate opens, the drain turns off and a PMOS gate
+switch joins the photodiode to a MIM storage node that was reset to VDD
+earlier in the frame, so both discharge together from the first photon. A
+source follower on the filtered rail vpix drives the column line through an
+lvt row select, and the column load sinks about 40 uA. The switched-capacitor
+PGA takes the reset level when shr falls and the signal level when shs falls,
+and holds their difference at the output until the next frame.
+
+Three frames give the lifetime by rapid lifetime determination with
+background subtraction. N0 is taken without excitation, and N1 and N2 open
+their gates dT = 5 ns apart after the excitation pulse. The lifetime follows
+as ::
+
+    tau = dT / ln((N1 - N0) / (N2 - N0))
+
+The column and the sources that the testbenches connect to it are shown
+below.
+
+::
+
+   bench photodiode      pixel (5T)                     column line                  PGA (drawn)
+   40 fF, I(t) --pd--> drain, gate switch,   --col--+-- column_load (40 uA)   col --S_in-- Cin 8u --S_b--+ vg
+                       storage reset, C_s,          |                                                 |
+                       SF on vpix,                  +-- 63 unselected rows          Cf 2u, +6u at x1 |
+                       row select (lvt)                 and wire (1 pF, est.)       (parked at x4)   |
+                                                                                    fb --- OTA ------+-- out (1 pF)
+   vdd --> rail (native cascode follower, gate on a 13 us RC from VDD) --> vpix --> SF drains
+   iref (10 uA) --> bias (cascode mirror) --> vbn, vbnc, vbp, vbpc --> column_load, OTA
+
+The blocks are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Block
+     - Function
+   * - pixel
+     - Photodiode drain, gate switch, storage reset, storage capacitor C_s
+       (about 150 fF), source follower and row select
+   * - rail
+     - vpix supply of the source followers, a native cascode follower whose
+       gate sits on a low-pass from VDD
+   * - column_load
+     - Current sink of the column line on vbn
+   * - pga
+     - Correlated double sampling with gains of 1 and 4, eight input units
+       (Cin), two feedback units (Cf) and six more feedback units at x1, a
+       top-plate sampling switch (XSB) and its own driver chain
+   * - ota
+     - Single-ended folded cascode with an lvt PMOS input pair
+   * - bias
+     - Cascode bias lines vbn, vbnc, vbp and vbpc derived from iref
+
+2. Pins
+-------
+
+The pins of the column are given in the next table. Clock levels are 0 and
+VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Type
+     - Function
+   * - vdd
+     - supply
+     - 1.71 to 1.89 V
+   * - vss
+     - ground
+     - 0 V
+   * - pd
+     - analog
+     - Photodiode node of the selected pixel (40 fF junction in the
+       testbenches)
+   * - gate
+     - clock
+     - High inside the exposure gate, turns the drain off
+   * - gate_b
+     - clock
+     - Low inside the exposure gate, turns the gate switch on
+   * - rst_b
+     - clock
+     - Low resets the storage node to VDD
+   * - sel
+     - row line
+     - High selects the row, driven from a filtered supply (section 4)
+   * - shr
+     - clock
+     - High resets the PGA with out tied to vg, the falling edge takes the
+       reset sample
+   * - shs
+     - clock
+     - High joins col to Cin, the falling edge takes the signal sample and
+       out holds
+   * - gain4
+     - static
+     - High selects x4, low selects x1
+   * - vcm
+     - analog input
+     - Common-mode reference, 0.60 V
+   * - iref
+     - current input
+     - Reference current, 10 uA, counted in the supply current
+   * - out
+     - analog output
+     - vcm + G (V_col at the reset sample - V_col at the signal sample),
+       drives 1 pF
+
+Inside the column the PGA has one more port, fb, which carries the Cf bottom
+plates, the reset switch and the x1 output-side switches. The top level joins
+it to out, and the stability testbench breaks the loop between the two.
+
+3. Frame timing
+---------------
+
+A frame lasts 1 us and repeats. The events of one frame are given in the next
+table as the testbenches drive them. Each time is where the edge starts,
+counted from the frame start, and t0 = 310 ns is the end of the excitation.
+The gate opens at t0 + 2.5 ns in N0 and N1 and at t0 + 7.5 ns in N2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 62 19 19
+
+   * - Event
+     - N0, N1 (ns)
+     - N2 (ns)
+   * - shr and shs high from the end of the previous frame, PGA in reset,
+       Cin tracks col
+     - 0
+     - 0
+   * - rst_b falls, storage node reset to VDD
+     - 20
+     - 20
+   * - rst_b rises
+     - 120
+     - 120
+   * - shr falls, reset sample
+     - 300
+     - 300
+   * - Excitation ends (t0)
+     - 310
+     - 310
+   * - gate rises, drain off
+     - 312.0
+     - 317.0
+   * - gate_b falls, gate opens
+     - 312.5
+     - 317.5
+   * - gate_b rises, gate closes
+     - 327.5
+     - 332.5
+   * - gate falls, drain on
+     - 329.5
+     - 334.5
+   * - shs falls, signal sample, out holds
+     - 750
+     - 750
+   * - Next stage reads out (the testbenches average 880 to 920 ns)
+     - 800 to 980
+     - 800 to 980
+   * - shr and shs rise for the next frame
+     - 999
+     - 999
+
+Edges last 0.3 ns on gate and gate_b and 1 ns elsewhere, each driven through
+100 ohm. At the falling edge of shs the PGA's own driver chain opens XSB
+first, at the virtual-ground level, and the input transmission gate 2.0 to
+3.8 ns later, so the input gate's channel charge stays off Cf.
+
+4. Integration rules
+--------------------
+
+Every figure in this datasheet assumes the surroundings that the testbenches
+give the column. They are listed in the next table and are rules for the
+array and the chip around it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Item
+     - Rule
+   * - Row driver
+     - The driver of sel must be supplied from VDD through a low-pass of at
+       least 10 us (100 kohm and 100 pF in the testbenches), and sel's high
+       level is that filtered supply. The row select works in triode, so with
+       sel on the raw supply a 20 mV VDD step changes its drop between the two
+       samples. That moved the x4 output by 5.2 mV at tt and 6.5 mV at ss_cold
+       in one schematic run outside sign-off.
+   * - Clock levels
+     - gate, gate_b, rst_b, shr, shs and gain4 swing from 0 to the column's own
+       VDD, from drivers on the same supply with about 100 ohm of source
+       resistance, so a supply step reaches them together with the column.
+   * - Gate order
+     - gate rises 0.5 ns before gate_b falls, and gate_b rises 2 ns before gate
+       falls, with 0.3 ns edges. The drain and the gate switch must never
+       conduct together, because the drain would pull the storage node up.
+   * - Supply steps
+     - A 20 mV VDD step is specified from 50 ns after the reset sample up to
+       the signal sample (350 to 750 ns). VDD must stay quiet between the
+       storage reset and the gate, because a step there reaches the output
+       through charge sharing at the gate (section 8).
+   * - Reference current
+     - 10 uA from VDD into iref. It sets every bias line and is counted in the
+       supply current.
+   * - vcm
+     - 0.60 V from a low-impedance source (100 ohm in the testbenches). Noise
+       on vcm is not in the noise estimate and reaches the output with the
+       noise gain C_vg / Cf, which the noise bench read as 5.05 at x4 and tt.
+   * - Output load
+     - 1 pF and nothing else in the testbenches, read between 800 and 980 ns.
+       Settling is specified into that load.
+   * - Range
+     - gain4 is static in every testbench, so a range change is specified only
+       before a frame starts.
+   * - Column line
+     - 63 unselected rows and their wire, estimated at 1 pF. A longer column
+       changes settling.
+   * - Photodiode
+     - 40 fF junction, with 20 pA of background current in every testbench
+       built on the column fixture.
+   * - Power-up
+     - vpix settles in up to 70 us after power-up (section 8), and frames
+       before that are not valid.
+
+5. Electrical characteristics
+-----------------------------
+
+The next table holds every row of the column's and the PGA's specification
+and the project's own rows, with the run that measured it. The typical value
+is the one at tt, or for a row under mismatch the mean of its tt samples. The
+worst value is the one nearest its limit over every corner and sample of the
+run. Stretch rows are printed and gate nothing. In the column's configuration
+every testbench simulates the extracted PGA with the other blocks as
+schematics, which the table gives as "column schematic, PGA extracted". The
+PGA's own rows are measured on the PGA alone, extracted. The table is written
+by ``doc/characteristics.py`` from the ``spec/values.csv``, ``spec/table.md``
+and ``report.json`` that the sign-off runs leave, and a row without a value is
+given as not measured, with its reason.
+
+.. include:: characteristics.rst
+
+6. Typical curves
+-----------------
+
+Each curve below is drawn by ``python3 doc/plots.py NAME``, which runs its
+testbench through ``signoff sim`` on the column's configuration and names the
+bench, the corner and the source in the title. The PGA is extracted and the
+other blocks are schematics in every one of them. A curve of the lifetime
+error against the decay, from the model and from the transistors, will join
+them when the model is built.
+
+6.1 Frames
+~~~~~~~~~~
+
+The three x4 frames of the frame bench at tt are shown below. The upper plot
+gives the output of N0, N1 and N2, and the lower one the column line of N1 and
+N2.
+
+.. figure:: frame_tt.png
+
+   Three x4 frames, frame bench at tt (``python3 doc/plots.py frame``).
+
+6.2 Gain and INL
+~~~~~~~~~~~~~~~~
+
+The inl bench drives nine light levels in each range, scaled to a 0.5 V
+output swing from dark, and prints the column step between the two samples
+and the held output of each. The upper plot gives the output against the
+column step with the best-fit slope of each range, and the lower one the
+deviation from that line in percent of 0.5 V. In the run below the slopes are
+0.9994 at x1 and 3.9929 at x4, and the INL is 0.0058% at x1 and 0.0045% at x4.
+
+.. figure:: inl_tt.png
+
+   Gain and INL in both ranges, inl bench at tt (``python3 doc/plots.py inl``).
+
+6.3 Settling
+~~~~~~~~~~~~
+
+The x4 output after a 0.5 V step at ss_hot is shown below against its final
+value, with lines at 0.1% of the step.
+
+.. figure:: settling_ss_hot.png
+
+   x4 settling of a 0.5 V step, settling bench at ss_hot
+   (``python3 doc/plots.py settling``).
+
+6.4 Noise
+~~~~~~~~~
+
+The noise bench estimates the input-referred noise at the column line, x4 and
+dark. ngspice devices are silent in a transient, so the ``.noise`` spectrum of
+the exposure configuration is weighted by the CDS transfer
+4 sin^2(pi f 450 ns), and the kT/C frozen at the photodiode reset, the gate
+opening, the storage reset and both samples is added with capacitances
+measured in the same run. The ``.noise`` term holds every device except the
+pixel switches, whose noise is the frozen kT/C. Each term and their root sum
+of squares are shown below. In this run the total is 218.5 uV rms, and the
+``.noise`` term, 191.2 uV, is the largest.
+
+.. figure:: noise_tt.png
+
+   Noise terms at x4, dark, noise bench at tt (``python3 doc/plots.py noise``).
+
+7. Layout
+---------
+
+The PGA is the one drawn block. ``layout/pga.py`` writes it with gdstk,
+placing MOS cells made by Magic's own sky130 generators, drawing the MIM
+units and every wire, and labelling the ports. The cell measures 193.1 x
+129.3 um (24,969 um2). The picture below is drawn from its GDS by
+``layout/plot.py``.
+
+.. figure:: pga_layout.png
+
+   PGA layout.
+
+The capacitor array holds 16 units of 14 x 14 um in a common-centroid 4 x 4
+arrangement (8 Cin, 2 Cf on a diagonal and 6 x1 units beside Cf) inside a
+ring of 20 dummy units on vss. A vcm-tied metal 3 mesh fills every gap around
+the Cf bottom plates, and the vg strap runs on metal 5 over a vss strip to the
+OTA. The OTA's input pair is one 16-finger device in ABBAABBA order with its
+n-well on the tail, and the switches stand in one column beside the array.
+
+The PGA's own sign-off, ``signoff run signoff/pga.toml``, gave zero errors in
+KLayout's deck and in Magic's full rules, an LVS match (51 devices, 13 ports,
+with the shorted dummies dropped) and a capacitance-only extraction with
+1,339 fF of wiring. The extraction leaves 0.30 fF of wiring from vg to the
+output beyond the units' own plate capacitance. Magic places the metal 4 to
+metal 3 plate capacitance of every MIM unit beside the unit (about 17 fF for
+196 um2, 4% of the unit), so every extracted simulation sees units about 4%
+larger. This scales Cin and Cf alike and leaves the gain alone.
+
+8. Limitations
+--------------
+
+Only the PGA is drawn. The pixel, rail, column load and bias cell are
+simulated as schematics with junction areas and estimated wire loads, and the
+PGA's extraction holds capacitance and no wire resistance. The photodiode is a
+testbench model (a 40 fF capacitor and current sources), not a kit device.
+Mismatch is simulated only in the gain rows (30 samples at each of the four
+corners of the specification). Every other row runs at the corners alone.
+
+The noise figure is an estimate from ``.noise`` and kT/C, not a transient
+noise simulation. The extraction carries no device names, so the PGA's
+switches stay in the ``.noise`` sum and their noise is counted twice.
+
+The pending list of the sign-off holds the following open items:
+
+- The Python model of the column is not built, so lifetime_agreement and the
+  stretch row lifetime_noise are not measured, and the planted circuit fault
+  that must move a model figure waits for it.
+- The stretch row supply_step_pre_gate is missed. A 20 mV VDD step at 200 ns,
+  before the gate and outside the specification's window, moves the x4 output
+  by 14.4 mV at tt and 16.3 mV at ff_cold against 1 mV. Its fix needs an
+  active quiet reset level.
+- vpix settles in 66.5 us at ss_hot, 67.6 us at ss_cold and 69.9 us at sf,
+  1.71 V, 70 C after power-up, against about 50 us estimated in the design.
+- The held storage node takes 0.5% of a supply step against the 0.2% line of
+  the supply-step budget. It sets most of supply_step_x4, which is met, and it
+  has no committed testbench yet.
+
+No layout of the other blocks, resistance extraction or transient noise
+simulation exists. The case with sel on the raw supply and the vpix power-up
+are run outside sign-off only.
