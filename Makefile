@@ -6,7 +6,7 @@ CONFIG  := signoff/peplix.toml
 CORNER  ?= tt
 CORNERS := tt ss_hot ff_cold ss_cold
 
-.PHONY: all gmid gmid-build test frame sim signoff review review-vpix review-ron review-ota review-margins review-order crossings pending layout records
+.PHONY: all gmid gmid-build test frame sim signoff review review-vpix review-ron review-ota review-margins review-order review-storage crossings pending layout records
 
 all: test
 
@@ -60,7 +60,7 @@ pending:
 	@cat signoff/pending
 
 # design-review runs, logged under build/review
-review: review-vpix review-ron review-ota review-margins review-order
+review: review-vpix review-ron review-ota review-margins review-order review-storage
 
 review-vpix:
 	@mkdir -p build/review
@@ -84,6 +84,11 @@ review-order:
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) review_sample_order --corner $$corner --schematic | tee build/review/order_$$corner.log; \
 	done
+
+# held storage node's share of a VDD step at tt
+review-storage:
+	@mkdir -p build/review
+	signoff sim $(CONFIG) review_storage_coupling --corner tt | tee build/review/storage_tt.log
 
 # operating margins at the signal extremes, logged under build/review
 review-margins:

@@ -211,3 +211,118 @@ extracted.
    * - The reset switch's own strips put 0.50 fF from vg to fb
      - Its drain and source metal ran side by side along the device.
      - Shorter strip metal, 0.29 fF.
+
+4. Model and the open figures
+-----------------------------
+
+The first two entries below were met while the column model and its
+testbench were written. The other three tables record the attempts on the
+figures that stay open, each run with ``signoff sim signoff/peplix.toml``
+on a copy that carried one change, with the PGA extracted and the other blocks
+as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Tests of the model passed with capacitances off by a factor of 2
+     - pytest's approx carries an absolute floor of 1e-12, which swallows
+       any femtofarad, femtocoulomb or microvolt difference.
+     - The model's and the model testbench's tests compare with abs=0.
+   * - The model's lifetime agrees with the transistors' to 0.47 to 0.92%,
+       and leaves about 0.6% of their -1.1% error at tt unexplained
+     - The model's nonlinear terms are the follower's cubic and the joined
+       node's capacitance slope, both from static decks, and its PGA is
+       linear. The rest of the transistors' bend was not separated.
+     - None. The row allows 3%.
+
+The held storage node takes 0.52% of a 20 mV VDD step at tt
+(review_storage_coupling), against the 0.2% line of the supply-step budget.
+It holds about 0.8 fF to VDD through the storage-side PMOS diffusion and the
+two gate overlaps, out of about 154 fF. The attempts are given in the next
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Change
+     - Coupling at tt
+     - Other figures
+   * - Storage reset XMR at w 0.42 (its half of the shared diffusion scaled)
+     - 0.405%
+     - supply_step 0.581 mV at tt (0.661 mV as drawn)
+   * - XMR and the gate switch XMG both at w 0.42
+     - 0.285%
+     - x1 full-scale swing 0.481 V at ss_cold (inl), below 0.5 V
+   * - Storage MIM 12 x 12 um in place of 8.5 x 8.5 um
+     - 0.265%
+     - N1 - N0 of the frame bench 0.137 V at tt (0.241 V as drawn)
+
+XMR at w 0.42 together with the 12 x 12 um MIM gave 0.210%. Sizing alone
+cannot reach 0.2%, because the narrower gate switch loses the x1 range and a
+larger MIM only dilutes the same 0.8 fF at the cost of conversion gain. The
+row that the line protects, supply_step_x4, is met.
+
+vpix settles within 5 mV in 67.6 us at ss_cold after power-up, against about
+50 us in the plan. The power-up diode XMB hands the filter over to the 2 Mohm
+resistor about one threshold below VDD, and the remaining tail of about
+14 us needs about 4.5 time constants. The same diode sits at zero bias
+afterwards, and its current after a supply step grows exponentially as its
+threshold falls, so faster power-up costs leakage at fs, 70 C. The attempts
+are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Power-up diode (pfet_01v8_lvt)
+     - Power-up
+     - Leakage after a 20 mV step
+   * - 2 / 0.35
+     - about 14 us shorter than 0.42 / 0.5
+     - 41.9 nA at fs, 1.71 V, 70 C
+   * - 0.42 / 0.5 (as drawn)
+     - 67.6 us at ss_cold, 66.5 us at ss_hot
+     - 5.8 nA 400 ns after the step at fs_hot_low (a probe in this round,
+       4.7 nA when the diode was chosen)
+   * - 0.42 / 0.35
+     - 64.5 us at ss_cold, 60.9 us at ss_hot
+     - 28.8 nA, and supply_step 0.659 mV at fs_hot_low (0.641 mV as drawn)
+
+50 us needs a handover within about 0.15 V of VDD, or a tail that would fall
+under the 10 us floor of the filter at ff_cold with low capacitors. It is out
+of reach without a power-on reset or a switched bypass, which the plan does
+not have.
+
+The stretch row supply_step_pre_gate misses. A 20 mV step at 200 ns moves the
+photodiode by 20.0 mV through the drain, which is still on, and the held
+storage node by 0.10 mV. When the gate opens the two share charge in the
+ratio C_pd / C_tot = 0.216, so the storage node moves by 4.41 mV, the column
+by 3.63 mV and the x4 output by 14.4 mV. The attempts are given in the next
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Change
+     - Pre-gate shift at tt
+     - Other figures
+   * - None (as drawn)
+     - 14.4 mV
+     - 16.3 mV at ff_cold
+   * - Storage MIM 12 x 12 um
+     - 8.38 mV
+     - N1 - N0 0.137 V, so the shift stays at 6% of the signal
+   * - Drain XMD and storage reset XMR both on vpix, a quiet buffered level
+     - 0.47 mV
+     - x1 full-scale swing 0.219 V and x4 0.492 V at ss_cold (inl)
+
+Capacitance alone would need C_s of about 2.8 pF. A quiet level shared by
+both nodes removes the shift but must sit within a few tens of mV of VDD to
+keep the x1 range, and it needs a buffer for the reset charge. That is a new
+block with its own review, so the row stays missed in this design.
