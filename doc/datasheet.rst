@@ -267,9 +267,8 @@ given as not measured, with its reason.
 Each curve below is drawn by ``python3 doc/plots.py NAME``, which runs its
 testbench through ``signoff sim`` on the column's configuration and names the
 bench, the corner and the source in the title. The PGA is extracted and the
-other blocks are schematics in every one of them. A curve of the lifetime
-error against the decay, from the model and from the transistors, will join
-them when the model is built.
+other blocks are schematics in every one of them. The lifetime error against
+the decay (section 6.5) is drawn from the logs of ``make records``.
 
 6.1 Frames
 ~~~~~~~~~~
@@ -324,6 +323,115 @@ of squares are shown below. In this run the total is 218.5 uV rms, and the
 
    Noise terms at x4, dark, noise bench at tt (``python3 doc/plots.py noise``).
 
+6.5 Lifetime error against decay
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The noiseless lifetime error of the transistors and of the column model is
+shown below for decays of 1 to 20 ns, with the gates 5 ns apart and N1 near
+half of the x4 full scale. The transistor points come from the
+lifetime_decays bench, which keeps the charge of every N1 gate equal to that
+of the 4.3 ns decay. The model holds N1 - N0 at exactly 0.25 V. Both read low
+because the column's gain grows slightly with the signal, and the model
+carries a little under half of that bend (section 6.6).
+
+.. figure:: lifetime_tt.png
+
+   Lifetime error against decay, model and transistors at tt
+   (``make records CORNER=tt``, then ``python3 doc/plots.py lifetime``).
+
+6.6 Column model
+~~~~~~~~~~~~~~~~
+
+The Python package ``model/`` holds the column's equations. The photocurrent
+of the decay over its background is integrated over the gate, whose weight
+rises over the 0.3 ns edge of the drain's release and falls over that of the
+gate switch. The photodiode and the storage node are both reset to VDD, so
+joining them moves nothing, and the collected charge Q drops the joined node
+by dV from Q = C_tot dV + c_slope dV^2 / 2. A cubic in the storage level gives
+the column, and the PGA adds its gain and offset to the CDS step. The read
+noise is the amplifier term with the kT/C frozen at the photodiode reset, the
+gate opening, the storage reset (its C_pd / C_tot share left by CDS) and both
+samples, and shot noise acts on every frame's electrons. The lifetime follows
+from the three frames by rapid lifetime determination.
+
+The model testbench (``benches/model.py``, bench model) fits the model at
+every corner of the sign-off from decks of the blocks themselves, and runs
+the frame bench's three transistor frames beside it. Its parameters and their
+decks are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Parameter
+     - Deck
+     - tt value (release run)
+   * - C_pd
+     - pixel, 100 nA ramp on the photodiode alone
+     - 41.9 fF
+   * - C_tot and c_slope
+     - pixel, 400 nA ramp of the joined node from VDD, fitted over 0.05 to
+       0.30 V of drop
+     - 196.8 fF, -1.0 fF/V
+   * - Follower
+     - pixel, DC sweep through the closed gate switch, cubic over 0.45 V
+     - gain 0.837
+   * - PGA gain and offset at x4
+     - PGA alone, dark and half-scale frames
+     - 3.992, 0.604 V
+   * - Amplifier noise, Cin, C_vg
+     - noise bench's own deck
+     - 191 uV rms at the column
+
+In ``signoff run signoff/peplix.toml --release`` at commit 98a6260 the
+model's lifetime for the 4.3 ns decay at tt is 4.280 ns against the
+transistors' 4.252 ns, so lifetime_agreement reads 0.67%. At every corner it
+lies between 0.47% (ff_cold) and 0.92% (ss_cold). The stretch figure
+lifetime_noise is the rms error against 4.3 ns, bias included, of 2000 trials
+with seed 1, with N1 - N0 at 0.25 V and the read noise found at that corner.
+It lies between 1.39% and 1.52%, and no trial lost its lifetime. The planted
+fault that ties the storage reset to vpix puts the storage node 0.5 V below
+the photodiode before the gate. The model's decks barely move, but the
+transistors' lifetime falls to 4.118 ns at tt and 4.029 ns at ff_cold
+(``signoff sim`` of the model bench on a patched copy), so the agreement reads
+3.94% and 6.37% there and the row fails. The release run's fault check
+confirmed that the row fails with it.
+
+6.7 Long records
+~~~~~~~~~~~~~~~~
+
+``make records CORNER=tt`` runs the model testbench in both ranges, sweeps the
+model from its parameters and runs the lifetime_decays bench. Its logs stay
+under ``build/records`` and its record, failures too, is kept in
+``doc/records/tt.txt``. The results of the run at commit 4c4372c are given in
+the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Record (model unless named)
+     - Result at tt
+   * - Noiseless lifetime error, decays 1 to 20 ns, spacings 2 to 10 ns,
+       N1 - N0 0.25 V
+     - every point made, worst -0.73% (20 ns decay, 2 ns spacing), -0.48%
+       at 4.3 ns and 5 ns
+   * - Noiseless lifetime error, transistors, five decays, 5 ns spacing
+     - -0.55% (1 ns) to -1.31% (20 ns), -1.11% at 4.3 ns
+   * - rms lifetime error with shot and read noise, same grid, 1000 trials
+     - 1.43% at 4.3 ns and 5 ns; 8 points lost lifetimes (1 ns decay at 5 to
+       10 ns spacing, 2 ns decay at 9 and 10 ns), worst 78% at 1 ns and 10 ns
+   * - Transfer from charge to output, x4 and x1, up to 0.5 V
+     - 0.5 V at 29.0 fC (x4) and 114.6 fC (x1), deviation from the best-fit
+       line 0.24% and 0.26% of 0.5 V
+   * - rms lifetime error against N1, 4.3 ns decay, 2000 trials
+     - 15.8% at N1 - N0 = 0.02 V, 3.2% at 0.1 V, 1.43% at 0.25 V, 1.11% at
+       0.5 V
+
+At a 1 ns decay and a long spacing N2 lies below the read noise, so the lost
+trials mark where rapid lifetime determination with these gates stops
+working, not a fault of the column.
+
 7. Layout
 ---------
 
@@ -367,20 +475,27 @@ The noise figure is an estimate from ``.noise`` and kT/C, not a transient
 noise simulation. The extraction carries no device names, so the PGA's
 switches stay in the ``.noise`` sum and their noise is counted twice.
 
-The pending list of the sign-off holds the following open items:
+The column model is fitted from static decks of the blocks, and its PGA is
+linear. It carries a little under half of the transistors' lifetime bend at
+tt (section 6.6), and it does not follow a fault that moves either pixel node's
+reset level, which is what its planted fault relies on.
 
-- The Python model of the column is not built, so lifetime_agreement and the
-  stretch row lifetime_noise are not measured, and the planted circuit fault
-  that must move a model figure waits for it.
-- The stretch row supply_step_pre_gate is missed. A 20 mV VDD step at 200 ns,
-  before the gate and outside the specification's window, moves the x4 output
-  by 14.4 mV at tt and 16.3 mV at ff_cold against 1 mV. Its fix needs an
-  active quiet reset level.
-- vpix settles in 66.5 us at ss_hot, 67.6 us at ss_cold and 69.9 us at sf,
-  1.71 V, 70 C after power-up, against about 50 us estimated in the design.
-- The held storage node takes 0.5% of a supply step against the 0.2% line of
-  the supply-step budget. It sets most of supply_step_x4, which is met, and it
-  has no committed testbench yet.
+The pending list of the sign-off holds three figures, each missed after
+three recorded attempts (Design failures, section 4):
+
+- The stretch row supply_step_pre_gate. A 20 mV VDD step at 200 ns, before
+  the gate and outside the specification's window, moves the x4 output by
+  14.4 mV at tt and 16.3 mV at ff_cold against 1 mV, through charge sharing of
+  the photodiode, which follows the step, with the held storage node. A
+  larger storage MIM brought it to 8.38 mV. A quiet reset level near VDD with
+  its own buffer would remove it, and VDD must stay quiet between the storage
+  reset and the gate until then.
+- vpix power-up, 67.6 us at ss_cold and 66.5 us at ss_hot against about
+  50 us in the plan. The power-up diode trades power-up for leakage after a
+  supply step, and a faster power-up needs a power-on reset.
+- The held storage node's share of a supply step, 0.52% at tt against the
+  0.2% line of the supply-step budget. The row it protects, supply_step_x4, is
+  met.
 
 No layout of the other blocks, resistance extraction or transient noise
 simulation exists. The case with sel on the raw supply and the vpix power-up

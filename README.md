@@ -12,8 +12,9 @@ tau = dT / ln((N1 - N0) / (N2 - N0)), with N0 a frame without excitation and dT 
 
 Every block is a hand-written SPICE subcircuit sized from gm/ID tables. The PGA is drawn by a gdstk
 script (section 5), passes DRC and LVS, and every column testbench simulates its extraction; the other
-blocks are simulated as schematics with junction areas and estimated wire loads. The Python model is not
-built yet (section 7).
+blocks are simulated as schematics with junction areas and estimated wire loads. A Python model of the
+column's errors, noise and lifetime extraction (`model/`) is fitted at every corner from simulations of
+the blocks and held against three transistor frames.
 
 The datasheet, `doc/datasheet.rst`, gives the column's pins, frame timing and integration rules, the
 electrical characteristics of every row with the run that measured it, typical curves, the layout and
@@ -98,8 +99,9 @@ over 30 mismatch samples at each of the four corners of the specification. The c
 specification's four (tt 1.80 V 27 C, ss_hot 1.71 V 70 C, ff_cold 1.89 V 0 C, ss_cold 1.71 V 0 C) and two
 crossings held as corners (fs_hot_low and ff_hot_low, 1.71 V 70 C). Every column figure comes from a run
 in which the PGA is its extracted layout and the other blocks are schematics with estimated wire loads,
-made by `signoff run signoff/peplix.toml` in a clean clone of this revision's circuits. The last two rows
-come from `signoff run signoff/pga.toml` on the PGA alone, extracted.
+made by `signoff run signoff/peplix.toml --release` at commit 98a6260, which ended in SIGNOFF PASS. The
+last two rows come from `signoff run signoff/pga.toml --release` on the PGA alone, extracted, which also
+ended in SIGNOFF PASS. The datasheet's table (section 5) adds the typical figure of every row.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -115,8 +117,8 @@ come from `signoff run signoff/pga.toml` on the PGA alone, extracted.
 | inl_x4 | at most 0.5% of 0.5 V | 0.0063% | ss_hot | PGA extracted |
 | supply_current | at most 300 uA | 226.2 uA | tt | PGA extracted |
 | stability, worst phase margin | at least 60 deg | 70.4 deg | ss_cold | PGA extracted |
-| lifetime_agreement | at most 3% | not measured | | model not built |
-| lifetime_noise (stretch) | at most 5% | not measured | | model not built |
+| lifetime_agreement, model against transistors | at most 3% | 0.92% | ss_cold | model, PGA extracted |
+| lifetime_noise (stretch), rms of 2000 trials | at most 5% | 1.52% | ff_hot_low | model |
 | supply_step_crossings (project row) | at most 1 mV | 0.742 mV | ff_hot_low | PGA extracted |
 | supply_step_pre_gate (project stretch row) | at most 1 mV | 16.3 mV, missed | ff_cold | PGA extracted |
 | pga_gain_x4, PGA alone | within 1% | -0.217% | ff_cold | extracted |
@@ -130,11 +132,19 @@ CDS transfer 4 sin^2(pi f 450 ns) and the kT/C frozen at photodiode reset, gate-
 reset and both samples is added with capacitances measured in the same run. The PGA's switches stay in
 the `.noise` sum, because the extraction carries no device names, so their noise is counted twice.
 
-Four curves are kept in `doc/`, all with the PGA extracted. `doc/frame_tt.png` shows the three x4
+Five curves are kept in `doc/`, all with the PGA extracted. `doc/frame_tt.png` shows the three x4
 frames of the frame bench at tt, `doc/settling_ss_hot.png` the settling of a 0.5 V step at ss_hot,
-`doc/inl_tt.png` the output and its deviation from the best-fit line in both ranges at tt, and
-`doc/noise_tt.png` the terms of the noise estimate at tt. They are made by `python3 doc/plots.py`, or
-one at a time by naming them (`python3 doc/plots.py inl noise`).
+`doc/inl_tt.png` the output and its deviation from the best-fit line in both ranges at tt,
+`doc/noise_tt.png` the terms of the noise estimate at tt, and `doc/lifetime_tt.png` the noiseless
+lifetime error against the decay from the model and from the transistors (`make records CORNER=tt`).
+They are made by `python3 doc/plots.py`, or one at a time by naming them (`python3 doc/plots.py inl
+noise`).
+
+Three faults are planted as patches that signoff applies to a copy. Tying the follower's drain to VDD
+(`tests/faults/follower_drain_on_vdd.patch`) fails supply_step_x4. Tying the storage reset's drain to
+vpix (`tests/faults/storage_reset_on_vpix.patch`) leaves the model's equations, which reset both pixel
+nodes to VDD, and fails lifetime_agreement (3.94% at tt, 6.37% at ff_cold). Joining vg's metal 4 strip
+to fb in the layout (`tests/faults/vg_strap_unshielded.patch`) fails pga_vg_out_coupling.
 
 ## 5. Layout
 
@@ -183,6 +193,11 @@ The tests of the measurement code run with:
 
     make test
 
+The long records of the model (lifetime error over decays of 1 to 20 ns and gate spacings of 2 to
+10 ns, the transfer curves of both ranges, the lifetime's spread against N1) and the transistors'
+lifetimes of five decays are made by `make records CORNER=tt`, outside CI, and kept in
+`doc/records/tt.txt`.
+
 Other targets are `make gmid` (sizing tables into `sizing/tables`), `make layout` (the PGA's GDS),
 `make sim BENCH=gain CORNER=ss_cold` (one testbench at one corner), `make signoff` (the column's
 sign-off), `make review` (the design-review runs, logged under `build/review`) and `make crossings`
@@ -196,21 +211,22 @@ The repository is laid out as follows.
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a block and the top level |
-| `benches/` | ngspice testbenches, the photodiode model, the column fixture, `inl.py` and the PGA-alone bench `pga_gain.py` |
+| `model/` | the column model: light and gate, pixel, readout, noise, lifetime, the column and its long records |
+| `benches/` | ngspice testbenches, the photodiode model, the column fixture, `inl.py`, the PGA-alone bench `pga_gain.py` and the model bench `model.py` |
 | `layout/` | `pga.py` (the PGA layout) and `plot.py` (its picture) |
 | `sizing/` | `gmid.py` (gm/ID, ID/W, gm/gds and fT sweeps) and its generated tables |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `review/` | the crossing corners and their script |
 | `tests/` | tests of the measurement code, their inputs (`tests/cases`) and the planted faults |
-| `doc/` | datasheet, its characteristics table and generator, design review, design failures, curves and their script |
+| `doc/` | datasheet, its characteristics table and generator, design review, design failures, curves and their script, the long records |
 
 ## 7. Open items
 
-`signoff/pending` lists every row that is not met and every part that is not built. The Python model
-with its two rows and the planted fault that must move a model figure are not built yet. The stretch
-row supply_step_pre_gate misses (14.4 mV at tt for a step before the gate, outside the specification's
-window), and its fix needs an active quiet reset level with its own review. vpix settles in up to 70 us
-after power-up against about 50 us in the plan, and the held storage node takes 0.5% of a supply step
-against the 0.2% line of the supply-step budget, although supply_step_x4 is met. Design failures met so
-far are kept in `doc/failures.rst`, and the review findings with their covering runs in
+`signoff/pending` lists every figure that is not met, each after three recorded attempts (design
+failures, section 4). The stretch row supply_step_pre_gate misses (14.4 mV at tt for a step before the
+gate, outside the specification's window, 8.38 mV at best with the function kept), and its fix needs a
+quiet reset level near VDD with its own buffer. vpix settles in up to 70 us after power-up against about
+50 us in the plan, and a faster power-up needs a power-on reset. The held storage node takes 0.52% of a
+supply step against the 0.2% line of the supply-step budget, although supply_step_x4 is met. Design
+failures met so far are kept in `doc/failures.rst`, and the review findings with their covering runs in
 `doc/design_review.rst`.
