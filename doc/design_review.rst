@@ -461,15 +461,17 @@ reverse.
 6. Simulation time
 ------------------
 
-One frame testbench (three columns over 1 us) takes about 17 s at tt with the
-50 ps step, and one gain run (two frames in two ranges) about 20 s on the
+One frame testbench (three columns over 1 us) takes about 60 s at tt with the
+50 ps step on the extracted PGA, and one gain run (two frames in two ranges) about 20 s on the
 extracted PGA. The gain rows run 30 mismatch samples at each of the four
-corners, 10 CPU minutes a corner. A whole ``.ci/run`` in a clean clone took
-16.3 minutes on 8 cores (106 CPU minutes): 13.3 minutes for the column's
-spec group at six corners with the extracted PGA, 1 minute for its planted
-fault, and under 2 minutes for the PGA's own DRC, LVS, extraction, rows and
-planted fault. That is within the 30 minute budget of CI on this machine. On a machine
-with 2 cores the same run would take near 55 minutes.
+corners, 10 CPU minutes a corner. The model bench takes about 110 s a corner
+on one core (frame decks 59 s, PGA deck 32 s, pixel deck 13 s, noise deck
+2 s, trials under 1 s). A whole ``.ci/run`` in a clean clone of commit
+d976cc7 with an empty HOME took 16.0 minutes on 8 cores: 10.9 minutes for the
+column's spec group at six corners with the extracted PGA, 3.3 minutes for
+its two planted faults (the model fault reruns the model bench at every
+corner), and about 1.4 minutes for the PGA's own DRC, LVS, extraction, rows
+and planted fault. That is within the 30 minute budget of CI on this machine.
 
 7. Review runs
 --------------
