@@ -44,7 +44,8 @@ def parse_points(text):
     return {name: [levels[k] for k in range(LEVELS)] for name, levels in points.items()}
 
 
-def inl_pct(points):
+def best_fit(points):
+    """Slope and offset of the least-squares line through (step, output)."""
     count = len(points)
     mean_x = sum(x for x, _ in points) / count
     mean_y = sum(y for _, y in points) / count
@@ -52,7 +53,12 @@ def inl_pct(points):
     if spread <= 0:
         raise InlError("the column steps do not spread")
     slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
-    worst = max(abs(y - (mean_y + slope * (x - mean_x))) for x, y in points)
+    return slope, mean_y - slope * mean_x
+
+
+def inl_pct(points):
+    slope, offset = best_fit(points)
+    worst = max(abs(y - (offset + slope * x)) for x, y in points)
     return 100 * worst / FULL_SCALE_V
 
 

@@ -105,14 +105,10 @@ def read_columns(path):
 # measurements
 # ---------------------------------------------------------------------------
 def best_fit(points):
-    count = len(points)
-    mean_x = sum(x for x, _ in points) / count
-    mean_y = sum(y for _, y in points) / count
-    spread = sum((x - mean_x) ** 2 for x, _ in points)
-    if spread <= 0:
-        raise PlotError("the column steps do not spread")
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
-    return slope, mean_y - slope * mean_x
+    try:
+        return inl.best_fit(points)
+    except inl.InlError as error:
+        raise PlotError(str(error)) from error
 
 
 def deviation_pct(points):

@@ -9,8 +9,8 @@ import random
 from . import light, noise, pixel, readout, rld
 
 RANGE_NAMES = ("x4", "x1")
-AMPLITUDE_DOUBLINGS = 64
-AMPLITUDE_HALVINGS = 100
+DOUBLINGS = 64
+HALVINGS = 100
 GAUSSIAN_ABOVE = 1000
 POISSON_CHUNK = 500
 
@@ -141,20 +141,24 @@ def amplitude_for_step(parameters, decay, gate, output_step, range_name="x4"):
     def step_at(amplitude):
         return frame(parameters, dataclasses.replace(decay, amplitude=amplitude), gate, range_name) - dark
 
-    # bracket
-    low = 0.0
-    high = decay.amplitude if decay.amplitude > 0 else 1e-6
-    for _ in range(AMPLITUDE_DOUBLINGS):
-        if step_at(high) >= output_step:
+    start = decay.amplitude if decay.amplitude > 0 else 1e-6
+    return rising_solution(step_at, output_step, start,
+                           f"no amplitude gives a {output_step} V step")
+
+
+def rising_solution(function, target, start, failure):
+    """x >= 0 where a rising function reaches target: doubling, then halving."""
+    low, high = 0.0, start
+    for _ in range(DOUBLINGS):
+        if function(high) >= target:
             break
         low, high = high, 2 * high
     else:
-        raise ValueError(f"no amplitude up to {high:.3g} A gives a {output_step} V step")
+        raise ValueError(f"{failure} up to {high:.3g}")
 
-    # bisection
-    for _ in range(AMPLITUDE_HALVINGS):
+    for _ in range(HALVINGS):
         middle = (low + high) / 2
-        if step_at(middle) < output_step:
+        if function(middle) < target:
             low = middle
         else:
             high = middle

@@ -35,8 +35,6 @@ N1_STEPS = (0.02, 0.03, 0.05, 0.075, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5)
 N1_TRIALS = 2000
 TRANSFER_POINTS = 41
 SEED = 1
-CHARGE_DOUBLINGS = 64
-CHARGE_HALVINGS = 100
 
 
 def frame_gate(topen=TOPEN):
@@ -77,6 +75,15 @@ def _ns(value):
 # ---------------------------------------------------------------------------
 # lifetime over decays and spacings
 # ---------------------------------------------------------------------------
+def _noisy_spread(row, parameters, decay, gate, spacing, trial_count):
+    lifetimes, failures = column.trials(parameters, decay, gate, spacing, trial_count, SEED)
+    row["failures"] = failures
+    if lifetimes:
+        row["rms_error_pct"] = column.rms_error_pct(lifetimes, decay.lifetime)
+    if failures:
+        row["miss"] = f"{failures} of {trial_count} noisy triples gave no lifetime"
+
+
 def lifetime_grid(parameters, decays, spacings, trial_count):
     gate = frame_gate()
     rows = []
@@ -95,12 +102,7 @@ def lifetime_grid(parameters, decays, spacings, trial_count):
                 row["miss"] = str(error)
                 continue
 
-            lifetimes, failures = column.trials(parameters, decay, gate, spacing, trial_count, SEED)
-            row["failures"] = failures
-            if lifetimes:
-                row["rms_error_pct"] = column.rms_error_pct(lifetimes, lifetime)
-            if failures:
-                row["miss"] = f"{failures} of {trial_count} noisy triples gave no lifetime"
+            _noisy_spread(row, parameters, decay, gate, spacing, trial_count)
     return rows
 
 
@@ -139,20 +141,9 @@ def _output_step(parameters, charge, range_name):
 
 
 def full_scale_charge(parameters, range_name):
-    low, high = 0.0, FULL_SCALE * parameters.c_tot
-    for _ in range(CHARGE_DOUBLINGS):
-        if _output_step(parameters, high, range_name) >= FULL_SCALE:
-            break
-        low, high = high, 2 * high
-    else:
-        raise ValueError(f"{range_name} does not reach a {FULL_SCALE} V swing")
-    for _ in range(CHARGE_HALVINGS):
-        middle = (low + high) / 2
-        if _output_step(parameters, middle, range_name) < FULL_SCALE:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    return column.rising_solution(lambda charge: _output_step(parameters, charge, range_name),
+                                  FULL_SCALE, FULL_SCALE * parameters.c_tot,
+                                  f"{range_name} does not reach a {FULL_SCALE} V swing")
 
 
 def _deviations(xs, ys):
@@ -207,12 +198,7 @@ def n1_sweep(parameters, n1_steps, trial_count):
         row["amplitude_ua"] = amplitude * 1e6
         row["n1_electrons"] = noise.electrons(light.gate_charge(decay, gate))
 
-        lifetimes, failures = column.trials(parameters, decay, gate, DESIGN_SPACING, trial_count, SEED)
-        row["failures"] = failures
-        if lifetimes:
-            row["rms_error_pct"] = column.rms_error_pct(lifetimes, DESIGN_LIFETIME)
-        if failures:
-            row["miss"] = f"{failures} of {trial_count} noisy triples gave no lifetime"
+        _noisy_spread(row, parameters, decay, gate, DESIGN_SPACING, trial_count)
     return rows
 
 
