@@ -5,7 +5,11 @@
 .subckt photodiode pd vss i0=0 tau=4.3n t0=310n ibg=2p ip=0 tp=0 wp=1n
 
 * junction
-Cjunction  pd vss  40f
+* The kit n+/p-well diode (2.5 x 2.5 um) gives about 5 fF at the 1.8 V reset
+* level and clamps pd near -0.8 V at 0.4 mA. The linear part makes up the
+* rest of the 40 fF.
+Xjunction  vss pd  sky130_fd_pr__diode_pw2nd_05v5  area=6.25 perim=10
+Cjunction  pd vss  35f
 
 * background
 Ibackground  pd vss  DC {ibg}
