@@ -2,11 +2,12 @@
 # ---------------------------------------------------------------------------
 # inl.py  best-fit INL of the inl testbench
 # ---------------------------------------------------------------------------
-"""Read the inl_point lines of an inl run and print the INL of each range.
+"""Read the inl_point lines of an inl run and print the INL and swing of each range.
 
 Each line is `inl_point RANGE LEVEL STEP OUTPUT` (volts). The INL of a range
 is the largest distance of its points from their least-squares line, in
-percent of the 0.5 V full-scale output swing.
+percent of the 0.5 V full-scale output swing. The swing is the top level's
+output less the dark level's.
 """
 
 import os
@@ -62,6 +63,10 @@ def inl_pct(points):
     return 100 * worst / FULL_SCALE_V
 
 
+def swing_v(points):
+    return points[-1][1] - points[0][1]
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -74,9 +79,8 @@ def main():
         print(f"inl: {error}", file=sys.stderr)
         return 1
     for name in RANGES:
-        swing = points[name][-1][1] - points[name][0][1]
         print(f"{name}_pct = {inl_pct(points[name]):.4f}")
-        print(f"{name}_swing_v = {swing:.4f}")
+        print(f"{name}_swing_v = {swing_v(points[name]):.4f}")
     return 0
 
 

@@ -73,3 +73,27 @@ def test_worst_point_is_found_in_either_position():
     single[1] = (single[1][0], single[1][1] + 0.001)
     assert inl.inl_pct(first) == pytest.approx(inl.inl_pct(second))
     assert inl.inl_pct(first) > 2 * inl.inl_pct(single)
+
+
+def test_swing_is_top_less_dark():
+    assert inl.swing_v(straight(1)) == pytest.approx(0.5, rel=1e-9)
+    short = [(x, 0.6 + 0.5 * (y - 0.6)) for x, y in straight(4)]
+    assert inl.swing_v(short) == pytest.approx(0.25, rel=1e-9)
+
+
+def test_swing_below_dark_is_negative():
+    falling = [(x, 1.1 - (y - 0.6)) for x, y in straight(1)]
+    assert inl.swing_v(falling) == pytest.approx(-0.5, rel=1e-9)
+
+
+def test_swing_takes_levels_not_line_order(tmp_path, monkeypatch):
+    short = [(x, 0.6 + 0.96 * (y - 0.6)) for x, y in straight(4)]
+    x1_lines = lines("x1", straight(1)).splitlines()
+    text = "\n".join(reversed(x1_lines)) + "\n" + lines("x4", short)
+    (tmp_path / "run.log").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    printed = []
+    monkeypatch.setattr("builtins.print", lambda *args, **kwargs: printed.append(" ".join(map(str, args))))
+    assert inl.main() == 0
+    assert "x1_swing_v = 0.5000" in printed
+    assert "x4_swing_v = 0.4800" in printed
