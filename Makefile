@@ -6,27 +6,37 @@ CONFIG  := signoff/peplix.toml
 CORNER  ?= tt
 CORNERS := tt ss_hot ff_cold ss_cold
 
-.PHONY: all gmid gmid-build test frame sim signoff review review-vpix review-ron review-ota review-margins review-order review-storage crossings pending layout records
+.PHONY: all setup gmid gmid-build test frame sim signoff review review-vpix review-ron review-ota review-margins review-order review-storage crossings pending layout records
+
+GDS   := build/gds/pga.gds
+SETUP := build/setup.stamp
 
 all: test
 
+# Python packages of the measurement code and the layout script
+setup: $(SETUP)
+
+$(SETUP): requirements.txt
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(@D) && touch $@
+
 # sizing tables: committed under sizing/tables, rebuilt for sign-off under build/tables
-gmid:
+gmid: $(SETUP)
 	$(PYTHON) sizing/gmid.py
 
-gmid-build:
+gmid-build: $(SETUP)
 	$(PYTHON) sizing/gmid.py --out build/tables
 
 # unit tests of the measurement code
-test:
+test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 # main job: three frames and their lifetime
-frame:
+frame: $(GDS)
 	signoff sim $(CONFIG) frame --corner $(CORNER)
 
 # one bench at one corner: make sim BENCH=gain CORNER=ss_cold
-sim:
+sim: $(GDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # long records at one corner, not run by CI: the model bench in both ranges,
@@ -35,7 +45,7 @@ sim:
 # them with each step's exit status, failures too.
 RECORDS = build/records/$(CORNER)
 
-records:
+records: $(GDS)
 	@rm -rf $(RECORDS) && mkdir -p $(RECORDS) doc/records
 	signoff sim $(CONFIG) model_records --corner $(CORNER) --out $(RECORDS)/bench > $(RECORDS)/bench.log 2>&1; \
 	  echo "exit status $$?" >> $(RECORDS)/bench.log
@@ -50,10 +60,15 @@ records:
 	@! grep -q "^exit status [1-9]" doc/records/$(CORNER).txt
 
 # PGA layout, written to build/gds/pga.gds
-layout:
+layout: $(SETUP)
 	$(PYTHON) layout/pga.py
 
-signoff: gmid-build
+$(GDS): layout/pga.py $(SETUP)
+	$(PYTHON) layout/pga.py
+
+# every configuration, whole
+signoff: gmid-build $(GDS)
+	signoff run signoff/pga.toml
 	signoff run $(CONFIG)
 
 pending:
@@ -62,36 +77,36 @@ pending:
 # design-review runs, logged under build/review
 review: review-vpix review-ron review-ota review-margins review-order review-storage
 
-review-vpix:
+review-vpix: $(GDS)
 	@mkdir -p build/review
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) review_vpix_powerup --corner $$corner | tee build/review/vpix_$$corner.log; \
 	done
 
-review-ron:
+review-ron: $(GDS)
 	@mkdir -p build/review
 	signoff sim $(CONFIG) review_switch_ron --corner ss_cold | tee build/review/ron_ss_cold.log
 
-review-ota:
+review-ota: $(GDS)
 	@mkdir -p build/review
 	for corner in ss_cold ss_hot; do \
 	  signoff sim $(CONFIG) ota_open_loop --corner $$corner | tee build/review/ota_$$corner.log; \
 	done
 
 # edge order of the signal sample at the four corners
-review-order:
+review-order: $(GDS)
 	@mkdir -p build/review
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) review_sample_order --corner $$corner --schematic | tee build/review/order_$$corner.log; \
 	done
 
 # held storage node's share of a VDD step at tt
-review-storage:
+review-storage: $(GDS)
 	@mkdir -p build/review
 	signoff sim $(CONFIG) review_storage_coupling --corner tt | tee build/review/storage_tt.log
 
 # operating margins at the signal extremes, logged under build/review
-review-margins:
+review-margins: $(GDS)
 	@mkdir -p build/review
 	for corner in ss_hot ss_cold; do \
 	  signoff sim $(CONFIG) review_margins --corner $$corner --schematic -j 1 \
@@ -102,5 +117,5 @@ review-margins:
 
 # block and row benches at the crossings of the specification's ranges,
 # logged under build/review/crossings and not run by CI
-crossings:
+crossings: $(GDS)
 	sh review/crossings.sh

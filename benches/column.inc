@@ -1,19 +1,22 @@
 * ---------------------------------------------------------------------------
 * column.inc  one PEPLIX column with its frame stimulus
 * ---------------------------------------------------------------------------
-* Clock high levels are the bench supply at that instant, so a step on vdd
-* reaches every control input as it would from drivers on the same supply.
-* sel comes from a row driver on an RC-filtered supply (10 us), which is the
-* integration rule for the row lines.
+* Every control line is driven by a kit inverter on the column's own bench
+* supply, so driver current flows from that supply at every edge and every
+* high level follows it. The pattern generator behind the inverters switches
+* between 0 and the nominal supply with 0.1 ns edges, and each pattern is
+* the complement of its line.
 
 .include photodiode.inc
+.include drivers.inc
 .include ../spice/peplix.spice
 
 .subckt column vdd out range4=1 topen=312.5n tshs=750n i0=0 tau=4.3n t0=310n ibg=20p ip=0 tp=0 wp=1n
-+ vcmlevel=0.6
++ vcmlevel=0.6 selstep=0 tselstep=350n
 
 * column under test
-xtop vdd 0 pd gate gate_b rst_b sel shr shs gain4 vcm iref out  peplix
+xtop vdd 0 pd gate gate_b rst_b sel_b shr shs gain4 vcm iref out
++    rows_gate rows_gate_b rows_rst_b rows_sel_b  peplix
 xpd  pd 0  photodiode i0={i0} tau={tau} t0={t0} ibg={ibg} ip={ip} tp={tp} wp={wp}
 
 * next stage
@@ -24,32 +27,52 @@ vvcm  vcmsrc 0 {vcmlevel}
 rvcm  vcmsrc vcm 100
 iiref vdd iref 10u
 
-* frame clocks, normalised to 0..1 and repeating every 1 us
-vnshr  nshr  0 pulse(1 0 300n 1n 1n 698n 1u)
-vnshs  nshs  0 pulse(1 0 {tshs} 1n 1n {998n-tshs} 1u)
-vnrst  nrst  0 pulse(1 0 20n 1n 1n 99n 1u)
-vngate ngate 0 pulse(0 1 {topen-0.5n} 0.3n 0.3n 17.2n 1u)
-vngb   ngb   0 pulse(1 0 {topen} 0.3n 0.3n 14.7n 1u)
-vngain ngain 0 {range4}
+* ---------------------------------------------------------------------------
+* pattern generator, repeating every 1 us
+* ---------------------------------------------------------------------------
+* The row is selected from the frame start to 770 ns. The other rows hold
+* dark storage nodes, reset once in the first frame.
+vpshr  pshr  0 pulse(0 {vdd} 300n 0.1n 0.1n 699.8n 1u)
+vpshs  pshs  0 pulse(0 {vdd} {tshs} 0.1n 0.1n {999.8n-tshs} 1u)
+vprst  prst  0 pulse(0 {vdd} 20n 0.1n 0.1n 99.9n 1u)
+vpgate pgate 0 pulse({vdd} 0 {topen-0.5n} 0.1n 0.1n 17.4n 1u)
+vpgb   pgb   0 pulse(0 {vdd} {topen} 0.1n 0.1n 14.9n 1u)
+vpsel  psel  0 pulse({vdd} 0 770n 0.1n 0.1n 229.8n 1u)
+vpgain pgain 0 {(1-range4)*vdd}
+vprows prows 0 pwl(0 0 20n 0 20.1n {vdd} 120n {vdd} 120.1n 0)
+vplow  plow  0 {vdd}
+vphigh phigh 0 0
 
-* drivers on the bench supply, 100 ohm each
-bshr  dshr  0 v = v(nshr)  * v(vdd)
-bshs  dshs  0 v = v(nshs)  * v(vdd)
-brst  drst  0 v = v(nrst)  * v(vdd)
-bgate dgate 0 v = v(ngate) * v(vdd)
-bgb   dgb   0 v = v(ngb)   * v(vdd)
-bgain dgain 0 v = v(ngain) * v(vdd)
-rshr  dshr  shr    100
-rshs  dshs  shs    100
-rrst  drst  rst_b  100
-rgate dgate gate   100
-rgb   dgb   gate_b 100
-rgain dgain gain4  100
+* select driver's own supply, stepped alone by selstep at tselstep for the
+* share of a supply step that passes through sel
+vselect vselect vdd pwl(0 0 {tselstep} 0 {tselstep+1n} {selstep})
 
-* row driver on a filtered supply
-rselfilter vdd vselsupply 100k
-cselfilter vselsupply 0 100p
-bsel dsel 0 v = v(vselsupply)
-rsel dsel sel 100
+* ---------------------------------------------------------------------------
+* line drivers and lines
+* ---------------------------------------------------------------------------
+* Line estimates hold the other 63 loads and the wire. Row lines cross 64
+* pixels at a 15 um pitch on metal 1 (about 0.15 pF and 150 ohm). The PGA
+* lines cross 64 PGAs of 193 um on metal 3 (about 1.9 pF and 300 ohm).
+* gate      XMD gate and overlap, 3.5 fF
+* gate_b    XMG, 2.2 fF
+* rst_b     XMR, 2.9 fF
+* sel_b     select 8/0.15, 14 fF
+* shr       PGA reset switch and driver, 10.5 fF
+* shs       PGA signal driver, 5 fF
+* gain4     PGA range switches and drivers, 29 fF
+xdgate pgate gate   vdd     0 fastline cline=0.4p  rline=150
+xdgb   pgb   gate_b vdd     0 fastline cline=0.3p  rline=150
+xdrst  prst  rst_b  vdd     0 rowline  cline=0.35p rline=150
+xdsel  psel  sel_b  vselect 0 rowline  cline=1.05p rline=150
+xdshr  pshr  shr    vdd     0 fastline cline=2.5p  rline=300
+xdshs  pshs  shs    vdd     0 fastline cline=2.2p  rline=300
+xdgain pgain gain4  vdd     0 idleline cline=3.7p  rline=300
+
+* other rows, drain on, gate switch off, not selected
+* Their pixels load these lines as the instance of multiplicity 63.
+xrgate  plow  rows_gate   vdd 0 idleline cline=0.15p rline=150
+xrgb    phigh rows_gate_b vdd 0 idleline cline=0.15p rline=150
+xrrst   prows rows_rst_b  vdd 0 idleline cline=0.15p rline=150
+xrsel   phigh rows_sel_b  vdd 0 idleline cline=0.15p rline=150
 
 .ends column

@@ -29,6 +29,7 @@ from model import column, fit, light, noise, readout, rld  # noqa: E402
 from pga_gain import BenchError, joined_lines, spice_value  # noqa: E402
 
 PHOTODIODE = BENCHES / "photodiode.inc"
+DRIVERS = BENCHES / "drivers.inc"
 NOISE_DECK = BENCHES / "noise.sp"
 FRAME_DECK = BENCHES / "frame.sp"
 COLUMN_FIXTURE = BENCHES / "column.inc"
@@ -71,17 +72,18 @@ PIXEL_DECK = """PEPLIX model pixel testbench: storage capacitances and follower 
 .include {header}
 .include {netlist}
 .include {photodiode}
+.include {drivers}
 
 * ---------------------------------------------------------------------------
 * column without the PGA, wired as the top level wires it
 * ---------------------------------------------------------------------------
 * Each measurement has its own copy, so the ramps and the DC sweep run on one
 * netlist and no source has to be switched between them.
-.subckt pixel_column vdd pd gate gate_b rst_b sel col
+.subckt pixel_column vdd pd gate gate_b rst_b sel_b col
 iiref  vdd iref 10u
 xbias  vdd 0 iref vbn vbnc vbp vbpc  bias
 xrail  vdd 0 vpix                    rail
-xpixel vdd vpix 0 pd gate gate_b rst_b sel col  pixel
+xpixel vdd vpix 0 pd gate gate_b rst_b sel_b col  pixel
 xload  col vbn 0  column_load
 * estimated wire load of the column line
 ccol   col 0 1p
@@ -95,28 +97,28 @@ vdd vdd 0 {{vdd}}
 * ---------------------------------------------------------------------------
 xalone    vdd pd_alone gate_alone gb_alone rst_alone sel_alone col_alone  pixel_column
 ialone    pd_alone 0 {alone_current}
-vgalone   dgalone 0 pwl(0 0 {release} 0 {release_end} {{vdd}})
-vgbalone  dgbalone 0 {{vdd}}
-vrstalone drstalone 0 pwl(0 {{vdd}} 20n {{vdd}} 21n 0 120n 0 121n {{vdd}})
+vgalone   dgalone 0 pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
+vgbalone  dgbalone 0 0
+vrstalone drstalone 0 pwl(0 0 20n 0 21n {{vdd}} 120n {{vdd}} 121n 0)
 vselalone dselalone 0 {{vdd}}
-rgalone   dgalone   gate_alone 100
-rgbalone  dgbalone  gb_alone   100
-rrstalone drstalone rst_alone  100
-rselalone dselalone sel_alone  100
+xgalone   dgalone   gate_alone vdd 0 fastline cline=0.4p  rline=150
+xgbalone  dgbalone  gb_alone vdd 0 fastline cline=0.3p  rline=150
+xrstalone drstalone rst_alone vdd 0 rowline  cline=0.35p rline=150
+xselalone dselalone sel_alone vdd 0 rowline  cline=1.05p rline=150
 
 * ---------------------------------------------------------------------------
 * joined node, storage reset, gate switch closed at 150n, drain released
 * ---------------------------------------------------------------------------
 xjoined    vdd pd_joined gate_joined gb_joined rst_joined sel_joined col_joined  pixel_column
 ijoined    pd_joined 0 {joined_current}
-vgjoined   dgjoined 0 pwl(0 0 {release} 0 {release_end} {{vdd}})
-vgbjoined  dgbjoined 0 pwl(0 {{vdd}} 150n {{vdd}} 151n 0)
-vrstjoined drstjoined 0 pwl(0 {{vdd}} 20n {{vdd}} 21n 0 120n 0 121n {{vdd}})
+vgjoined   dgjoined 0 pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
+vgbjoined  dgbjoined 0 pwl(0 0 150n 0 151n {{vdd}})
+vrstjoined drstjoined 0 pwl(0 0 20n 0 21n {{vdd}} 120n {{vdd}} 121n 0)
 vseljoined dseljoined 0 {{vdd}}
-rgjoined   dgjoined   gate_joined 100
-rgbjoined  dgbjoined  gb_joined   100
-rrstjoined drstjoined rst_joined  100
-rseljoined dseljoined sel_joined  100
+xgjoined   dgjoined   gate_joined vdd 0 fastline cline=0.4p  rline=150
+xgbjoined  dgbjoined  gb_joined vdd 0 fastline cline=0.3p  rline=150
+xrstjoined drstjoined rst_joined vdd 0 rowline  cline=0.35p rline=150
+xseljoined dseljoined sel_joined vdd 0 rowline  cline=1.05p rline=150
 
 * ---------------------------------------------------------------------------
 * follower, storage node driven from pd through the closed gate switch
@@ -125,14 +127,14 @@ xfollower  vdd pd_follower gate_follower gb_follower rst_follower sel_follower c
 +          pixel_column
 vforce     dforce 0 dc {{vdd}}
 rforce     dforce pd_follower 100
-vgfollow   dgfollow 0 {{vdd}}
-vgbfollow  dgbfollow 0 0
-vrstfollow drstfollow 0 {{vdd}}
+vgfollow   dgfollow 0 0
+vgbfollow  dgbfollow 0 {{vdd}}
+vrstfollow drstfollow 0 0
 vselfollow dselfollow 0 {{vdd}}
-rgfollow   dgfollow   gate_follower 100
-rgbfollow  dgbfollow  gb_follower   100
-rrstfollow drstfollow rst_follower  100
-rselfollow dselfollow sel_follower  100
+xgfollow   dgfollow   gate_follower vdd 0 fastline cline=0.4p  rline=150
+xgbfollow  dgbfollow  gb_follower vdd 0 fastline cline=0.3p  rline=150
+xrstfollow drstfollow rst_follower vdd 0 rowline  cline=0.35p rline=150
+xselfollow dselfollow sel_follower vdd 0 rowline  cline=1.05p rline=150
 
 .control
 set num_threads=1
@@ -157,7 +159,7 @@ wrdata pixel_follower.txt {follower_col} {follower_node}
 # ---------------------------------------------------------------------------
 def pixel_deck(header, netlist, vdd):
     return PIXEL_DECK.format(
-        header=header, netlist=netlist, photodiode=PHOTODIODE,
+        header=header, netlist=netlist, photodiode=PHOTODIODE, drivers=DRIVERS,
         release=f"{RELEASE * 1e9:g}n", release_end=f"{RELEASE * 1e9 + 1:g}n",
         alone_current=f"{ALONE_CURRENT * 1e9:g}n", joined_current=f"{JOINED_CURRENT * 1e9:g}n",
         ramp_stop=f"{RAMP_STOP * 1e9:g}n", sweep_low=f"{vdd - SWEEP_SPAN:.6g}",
@@ -372,6 +374,13 @@ def assignments(line):
     return {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*([^\s=]+)", line)}
 
 
+def pulse_level(text):
+    """A pattern level: 0, or the supply written as {vdd}, taken as 1."""
+    if re.fullmatch(r"\{\s*vdd\s*\}", text):
+        return 1.0
+    return spice_value(text)
+
+
 def pulse_edge(line, name):
     """Offset from topen, V1, V2, rise, fall and width of a pulse on topen."""
     match = re.search(r"pulse\s*\(\s*(\S+)\s+(\S+)\s+\{\s*topen\s*(?:([+-])\s*([^\s}]+))?\s*\}"
@@ -380,12 +389,16 @@ def pulse_edge(line, name):
         raise BenchError(f"{name} is not a pulse timed from topen: {line!r}")
     first, second, sign, offset, rise, fall, width = match.groups()
     shift = spice_value(offset) * (-1 if sign == "-" else 1) if offset else 0.0
-    return (shift, spice_value(first), spice_value(second), spice_value(rise),
+    return (shift, pulse_level(first), pulse_level(second), spice_value(rise),
             spice_value(fall), spice_value(width))
 
 
 def frame_timing(frame_text, column_text):
-    """Decay, gate and spacing of the frame testbench's N1 and N2, in SI units."""
+    """Decay, gate and spacing of the frame testbench's N1 and N2, in SI units.
+
+    The fixture's line drivers invert, so each gate pattern is the
+    complement of its line.
+    """
     subckt = None
     sources = {}
     inside = False
@@ -395,11 +408,11 @@ def frame_timing(frame_text, column_text):
             subckt, inside = line, True
         elif fields[0].lower() == ".ends":
             inside = False
-        elif inside and fields[0].lower() in ("vngate", "vngb"):
+        elif inside and fields[0].lower() in ("vpgate", "vpgb"):
             sources[fields[0].lower()] = line
     if subckt is None:
         raise BenchError("the fixture has no .subckt column line")
-    missing = [name for name in ("vngate", "vngb") if name not in sources]
+    missing = [name for name in ("vpgate", "vpgb") if name not in sources]
     if missing:
         raise BenchError(f"the fixture has no {', '.join(missing)} source")
     defaults = assignments(subckt)
@@ -433,11 +446,11 @@ def frame_timing(frame_text, column_text):
         raise BenchError("N2's gate does not open after N1's")
 
     # Gate edges at their midpoints. The drain releases on the rising edge of
-    # gate, and the gate switch opens on the rising edge of gate_b, which is
-    # the pulse's return to its first level.
-    lead, low, high, rise, _, _ = pulse_edge(sources["vngate"], "vngate")
-    switch, first, second, gate_b_fall, gate_b_rise, width = pulse_edge(sources["vngb"], "vngb")
-    if (low, high) != (0, 1) or (first, second) != (1, 0):
+    # gate, the falling edge of its pattern, and the gate switch opens on the
+    # rising edge of gate_b, the pattern's return to its first level.
+    lead, high, low, rise, _, _ = pulse_edge(sources["vpgate"], "vpgate")
+    switch, first, second, gate_b_fall, gate_b_rise, width = pulse_edge(sources["vpgb"], "vpgb")
+    if (high, low) != (1, 0) or (first, second) != (0, 1):
         raise BenchError("gate must rise from 0 to 1 and gate_b fall from 1 to 0")
     if rise != gate_b_rise:
         raise BenchError("the drain's release and the gate switch's opening have unequal edges")
@@ -496,7 +509,7 @@ def measure(range_names):
 
     # noise deck
     log = run_deck(folder, "model_noise", rewrite_includes(
-        NOISE_DECK.read_text(), {"photodiode.inc": PHOTODIODE, "../spice/peplix.spice": TOP_LEVEL},
+        NOISE_DECK.read_text(), {"photodiode.inc": PHOTODIODE, "drivers.inc": DRIVERS, "../spice/peplix.spice": TOP_LEVEL},
         header, netlist))
     deck_noise = noise_figures(log)
     terms = noise.ktc_terms(kt, blocks["c_pd"], blocks["c_tot"], deck_noise["c_in"],

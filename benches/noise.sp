@@ -11,24 +11,28 @@ PEPLIX noise testbench: input-referred estimate at x4, dark
 * twice.
 
 .include photodiode.inc
+.include drivers.inc
 .include ../spice/peplix.spice
 
 vdd vdd 0 {vdd}
-xtop vdd 0 pd gate gate_b rst_b sel shr shs gain4 vcm iref out  peplix
+xtop vdd 0 pd gate gate_b rst_b sel_b shr shs gain4 vcm iref out
++    rows_gate rows_gate_b rows_rst_b rows_sel_b  peplix
 xpd  pd 0  photodiode
 cout out 0 1p
 
-* static levels through 100 ohm, exposure with the storage node joined to pd
-vshs  dshs  0 {vdd}
-vgain dgain 0 {vdd}
-vsel  dsel  0 {vdd}
-vgate dgate 0 {vdd}
-vgb   dgb   0 0
-rshs  dshs  shs    100
-rgain dgain gain4  100
-rsel  dsel  sel    100
-rgate dgate gate   100
-rgb   dgb   gate_b 100
+* static levels from the line drivers, exposure with the storage node joined
+* to pd; the drivers invert
+vpon   pon   0 {vdd}
+vpoff  poff  0 0
+xdshs  poff  shs         vdd 0 fastline cline=2.2p  rline=300
+xdgain poff  gain4       vdd 0 idleline cline=3.7p  rline=300
+xdsel  pon   sel_b       vdd 0 rowline  cline=1.05p rline=150
+xdgate poff  gate        vdd 0 fastline cline=0.4p  rline=150
+xdgb   pon   gate_b      vdd 0 fastline cline=0.3p  rline=150
+xrgate pon   rows_gate   vdd 0 idleline cline=0.15p rline=150
+xrgb   poff  rows_gate_b vdd 0 idleline cline=0.15p rline=150
+xrrst  pon   rows_rst_b  vdd 0 idleline cline=0.15p rline=150
+xrsel  poff  rows_sel_b  vdd 0 idleline cline=0.15p rline=150
 vvcm  vcmsrc 0 dc 0.6 ac 0
 rvcm  vcmsrc vcm 100
 iiref vdd iref 10u

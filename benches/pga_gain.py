@@ -24,6 +24,7 @@ import sys
 FIGURES = ("x4_error_pct", "x4_swing_v")
 OUTPUT_NETS = ("out", "fb")
 BIAS = pathlib.Path(__file__).resolve().parents[1] / "spice" / "bias.spice"
+DRIVERS = pathlib.Path(__file__).resolve().parent / "drivers.inc"
 CF_UNITS = 2
 CIN_UNITS = 8
 # range name: gain4 level and nominal gain
@@ -34,6 +35,7 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
 DECK = """PEPLIX PGA gain testbench: {range_name} CDS gain of the PGA alone
 .include {header}
 .include {netlist}
+.include {drivers}
 {bias_include}
 
 vdd vdd 0 {{vdd}}
@@ -53,14 +55,14 @@ rcolumn colsource col 2.7k
 ccolumn col 0 1p
 
 * ---------------------------------------------------------------------------
-* clocks, 1 ns edges through 100 ohm
+* clocks from kit buffers on the bench supply through the PGA lines
 * ---------------------------------------------------------------------------
-vshr  dshr  0 pulse({{vdd}} 0 300n 1n 1n 698n 1u)
-vshs  dshs  0 pulse({{vdd}} 0 750n 1n 1n 248n 1u)
-vgain dgain 0 {gain_level}
-rshr  dshr  shr   100
-rshs  dshs  shs   100
-rgain dgain gain4 100
+vpshr  pshr  0 pulse({{vdd}} 0 300n 0.1n 0.1n 699.8n 1u)
+vpshs  pshs  0 pulse({{vdd}} 0 750n 0.1n 0.1n 249.8n 1u)
+vpgain pgain 0 {gain_level}
+xdshr  pshr  shr   vdd 0 rowline cline=2.5p rline=300
+xdshs  pshs  shs   vdd 0 rowline cline=2.2p rline=300
+xdgain pgain gain4 vdd 0 rowline cline=3.7p rline=300
 vvcm  vcmsource 0 0.6
 rvcm  vcmsource vcm 100
 
@@ -176,7 +178,7 @@ def deck_text(header, netlist, bias=BIAS, range_name="x4"):
         raise BenchError(f"no range {range_name!r}")
     gain_level, nominal = RANGES[range_name]
     bias_include = f".include {bias}" if bias is not None else "* bias cell from the netlist"
-    return DECK.format(header=header, netlist=netlist, bias_include=bias_include,
+    return DECK.format(header=header, netlist=netlist, drivers=DRIVERS, bias_include=bias_include,
                        gain_level=gain_level, nominal=nominal, range_name=range_name)
 
 
@@ -206,8 +208,9 @@ def main():
     try:
         coupling, coupling_total, unit_share = vg_out_ff(netlist.read_text())
         deck = folder / "pga_gain.sp"
-        if not BIAS.is_file():
-            raise BenchError(f"no bias cell at {BIAS}")
+        for needed in (BIAS, DRIVERS):
+            if not needed.is_file():
+                raise BenchError(f"no file {needed}")
         deck.write_text(deck_text(header, netlist))
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
                              text=True, timeout=1800)

@@ -4,6 +4,7 @@ pixel frame: one gated exposure on the pixel, rail and column line
 * ---------------------------------------------------------------------------
 
 .include photodiode.inc
+.include drivers.inc
 
 .param fluorescence=5.6u light=0 tlight=315n
 .param topen=312.5n
@@ -14,7 +15,7 @@ Vss vss 0 0
 
 * blocks under test
 Xrail  vdd vss vpix                              rail
-Xpixel vdd vpix vss pd gate gate_b rst_b sel col pixel
+Xpixel vdd vpix vss pd gate gate_b rst_b sel_b col pixel
 Xpd    pd vss photodiode i0={fluorescence} tau=4.3n t0=310n ibg=2p ip={light} tp={tlight} wp=1n
 
 * column load on the real bias
@@ -31,15 +32,16 @@ Cpga    col pga_bottom 3.2p
 Vpga    pga_bottom 0 0.6
 
 * frame clocks
-* Timing from the frame start, with the gate opening at t0 + 2.5 ns.
-Vrst   rst_clock  0 PWL(0 {vdd} 20n {vdd} 21n 0 120n 0 121n {vdd})
-Vgate  gate_clock 0 PWL(0 0 {topen-0.5n} 0 {topen-0.2n} {vdd} {topen+17n} {vdd} {topen+17.3n} 0)
-Vgb    gb_clock   0 PWL(0 {vdd} {topen} {vdd} {topen+0.3n} 0 {topen+15n} 0 {topen+15.3n} {vdd})
+* Timing from the frame start, with the gate opening at t0 + 2.5 ns. The
+* drivers invert, so each pattern is the complement of its line.
+Vrst   rst_clock  0 PWL(0 0 20n 0 20.1n {vdd} 120n {vdd} 120.1n 0)
+Vgate  gate_clock 0 PWL(0 {vdd} {topen-0.5n} {vdd} {topen-0.4n} 0 {topen+17n} 0 {topen+17.1n} {vdd})
+Vgb    gb_clock   0 PWL(0 0 {topen} 0 {topen+0.1n} {vdd} {topen+15n} {vdd} {topen+15.1n} 0)
 Vsel   sel_clock  0 DC {vdd}
-Rrst   rst_clock  rst_b  100
-Rgate  gate_clock gate   100
-Rgb    gb_clock   gate_b 100
-Rsel   sel_clock  sel    100
+Xdrst  rst_clock  rst_b  vdd vss rowline  cline=0.35p rline=150
+Xdgate gate_clock gate   vdd vss fastline cline=0.4p  rline=150
+Xdgb   gb_clock   gate_b vdd vss fastline cline=0.3p  rline=150
+Xdsel  sel_clock  sel_b  vdd vss rowline  cline=1.05p rline=150
 
 .control
 set num_threads=1

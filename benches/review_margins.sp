@@ -76,9 +76,9 @@ echo "vpix_v = $&vpix"
 foreach col xdark xfull
   let m = 1000 * (abs(@m.{$col}.xtop.xpixel.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.{$col}.xtop.xpixel.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   echo "follower_{$col}_mv = $&m"
-  let m = 1000 * (abs(@m.{$col}.xtop.xpixel.xms.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.{$col}.xtop.xpixel.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  echo "row_select_{$col}_mv = $&m"
-  let m = 1000 * (@m.{$col}.xtop.xpixel.xms.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.{$col}.xtop.xpixel.xms.msky130_fd_pr__nfet_01v8_lvt[vth])
+  let m = 1000 * abs(@m.{$col}.xtop.xpixel.xms.msky130_fd_pr__pfet_01v8[vds])
+  echo "row_select_drop_{$col}_mv = $&m"
+  let m = 1000 * (abs(@m.{$col}.xtop.xpixel.xms.msky130_fd_pr__pfet_01v8[vgs]) - abs(@m.{$col}.xtop.xpixel.xms.msky130_fd_pr__pfet_01v8[vth]))
   echo "row_select_overdrive_{$col}_mv = $&m"
   let m = 1000 * (abs(@m.{$col}.xtop.xload.xmload.msky130_fd_pr__nfet_01v8[vds]) - @m.{$col}.xtop.xload.xmload.msky130_fd_pr__nfet_01v8[vdsat])
   echo "column_load_{$col}_mv = $&m"

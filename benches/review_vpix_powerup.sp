@@ -7,6 +7,7 @@ vpix power-up: rail settling after a 1 us supply ramp
 * start. The reference current and vcm come up with the supply.
 
 .include photodiode.inc
+.include drivers.inc
 .include ../spice/peplix.spice
 
 * supply ramp and references
@@ -15,17 +16,23 @@ Iref  vdd    iref pwl(0 0 1u 10u)
 Vvcm  vcmsrc 0 pwl(0 0 1u 0.6)
 Rvcm  vcmsrc vcm 100
 
-* static controls
-Rgate  gate   0   100
-Rgb    gate_b vdd 100
-Rrst   rst_b  0   100
-Rsel   sel    vdd 100
-Rshr   shr    vdd 100
-Rshs   shs    vdd 100
-Rgain  gain4  vdd 100
+* static controls from the line drivers, which power up with the supply and
+* invert
+Xdgate vdd  gate        vdd 0 fastline cline=0.4p  rline=150
+Xdgb   0    gate_b      vdd 0 fastline cline=0.3p  rline=150
+Xdrst  vdd  rst_b       vdd 0 rowline  cline=0.35p rline=150
+Xdsel  vdd  sel_b       vdd 0 rowline  cline=1.05p rline=150
+Xdshr  0    shr         vdd 0 fastline cline=2.5p  rline=300
+Xdshs  0    shs         vdd 0 fastline cline=2.2p  rline=300
+Xdgain 0    gain4       vdd 0 idleline cline=3.7p  rline=300
+Xrgate vdd  rows_gate   vdd 0 idleline cline=0.15p rline=150
+Xrgb   0    rows_gate_b vdd 0 idleline cline=0.15p rline=150
+Xrrst  vdd  rows_rst_b  vdd 0 idleline cline=0.15p rline=150
+Xrsel  0    rows_sel_b  vdd 0 idleline cline=0.15p rline=150
 
 * column under test
-Xtop  vdd 0 pd gate gate_b rst_b sel shr shs gain4 vcm iref out  peplix
+Xtop  vdd 0 pd gate gate_b rst_b sel_b shr shs gain4 vcm iref out
++     rows_gate rows_gate_b rows_rst_b rows_sel_b  peplix
 Xpd   pd 0 photodiode
 Cout  out 0 1p
 

@@ -5,9 +5,10 @@ PEPLIX supply-step testbench: x4 shift from a 20 mV VDD square
 * Four dark x4 columns see a 20 mV step (1 ns edges) at either end of the
 * 350 to 700 ns window, up and down, and hold it through the read. Two more
 * take it at 200 ns, after the storage reset and before the gate, which is
-* outside that window, so they are reported apart as pre_gate_shift_mv. A
-* last column on a quiet supply is the reference. Every clock high level and
-* the row driver's filtered supply follow the stepped VDD.
+* outside that window, so they are reported apart as pre_gate_shift_mv. One
+* more column steps only its select line's driver at 350 ns, for the share
+* through sel. A last column on a quiet supply is the reference. Every line
+* driver sits on its column's supply.
 
 .include column.inc
 
@@ -26,10 +27,11 @@ xup2 vddup2 outup2 column range4=1
 xdn2 vdddn2 outdn2 column range4=1
 xup0 vddup0 outup0 column range4=1
 xdn0 vdddn0 outdn0 column range4=1
+xsel vddref outsel column range4=1 selstep=0.02 tselstep=350n
 
 .control
 set num_threads=1
-save v(outref) v(outup1) v(outdn1) v(outup2) v(outdn2) v(outup0) v(outdn0)
+save v(outref) v(outup1) v(outdn1) v(outup2) v(outdn2) v(outup0) v(outdn0) v(outsel)
 
 * Every shift is a difference between columns on one time grid, so it hardly
 * depends on the step. At tt, halving the 0.25 ns limit moved output_shift_mv
@@ -42,6 +44,7 @@ meas tran oup2 avg v(outup2) from=880n to=920n
 meas tran odn2 avg v(outdn2) from=880n to=920n
 meas tran oup0 avg v(outup0) from=880n to=920n
 meas tran odn0 avg v(outdn0) from=880n to=920n
+meas tran osel avg v(outsel) from=880n to=920n
 
 * window edges
 let shifts = vector(4)
@@ -59,6 +62,10 @@ echo "shift_350_up_mv = $&s350u"
 echo "shift_350_down_mv = $&s350d"
 echo "shift_700_up_mv = $&s700u"
 echo "shift_700_down_mv = $&s700d"
+
+* select line's driver alone
+let selshare = 1000 * abs(osel - oref)
+echo "sel_share_mv = $&selshare"
 
 * before the gate
 let s200u = 1000 * (oup0 - oref)

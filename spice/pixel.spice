@@ -2,7 +2,7 @@
 * pixel.spice  gated five-transistor pixel with MIM storage
 * ---------------------------------------------------------------------------
 
-.subckt pixel vdd vpix vss pd gate gate_b rst_b sel col
+.subckt pixel vdd vpix vss pd gate gate_b rst_b sel_b col
 
 * photodiode drain
 * 2.1 kohm at ss_cold gives Ron x C_pd near 0.09 ns against 0.15 ns.
@@ -24,17 +24,18 @@ XMR      store  rst_b   vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.35  
 * storage capacitor
 XCS      store  vss     sky130_fd_pr__cap_mim_m3_1  w=8.5 l=8.5
 
-* source follower
-* gm/ID near 8.4 at L 0.5 (nfet_01v8_lvt table, 13.3 A/m at 40 uA). A wider,
-* weakly inverted follower would leave the row select at its threshold near
-* the reset level, so its drop and the column gain would follow the signal.
-* L 0.5 keeps gm for column settling at that Vgs.
-XMF      vpix   store   follow vss  sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.5          ad=0.87  as=0.87  pd=6.58  ps=6.58
-
 * row select
-* Triode at 0.17 V of overdrive and a 10 mV drop at the ss_cold reset level
-* (operating point at 40 uA). The column side is the shared middle diffusion
-* to keep the unselected load on col small.
-XMS      follow sel     col    vss  sky130_fd_pr__nfet_01v8_lvt  w=16   l=0.15  nf=2   ad=4.64  as=2.32  pd=33.16 ps=16.58
+* On the drain side, driven low, so the selected row's gate sits at VSS and
+* the output does not follow the row line's high level. It sits in an n-well
+* of its own on vpix, because a drain diffusion in the VDD well would carry a
+* supply step into the floating drains of the unselected rows, which dark
+* storage nodes join to the column line. W 8 keeps its drop near 30 mV at
+* 40 uA at ss, 1.71 V, 70 C.
+XMS      drain  sel_b   vpix   vpix sky130_fd_pr__pfet_01v8      w=8    l=0.15 nf=2   ad=1.16  as=2.32  pd=8.58  ps=17.16
+
+* source follower
+* gm/ID near 8.4 at L 0.5 (nfet_01v8_lvt table, 13.3 A/m at 40 uA). L 0.5
+* keeps gm for column settling at that Vgs. Its source is the column line.
+XMF      drain  store   col    vss  sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.5          ad=0.87  as=0.87  pd=6.58  ps=6.58
 
 .ends pixel

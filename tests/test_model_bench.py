@@ -24,7 +24,8 @@ approx = functools.partial(pytest.approx, abs=0)
 NS = 1e-9
 FF = 1e-15
 VDD = 1.8
-NOISE_INCLUDES = {"photodiode.inc": bench.PHOTODIODE, "../spice/peplix.spice": bench.TOP_LEVEL}
+NOISE_INCLUDES = {"photodiode.inc": bench.PHOTODIODE, "drivers.inc": bench.DRIVERS,
+                  "../spice/peplix.spice": bench.TOP_LEVEL}
 FRAME_TEXT = bench.FRAME_DECK.read_text()
 COLUMN_TEXT = bench.COLUMN_FIXTURE.read_text()
 
@@ -206,6 +207,7 @@ def test_noise_deck_gets_absolute_includes_after_the_title():
     assert lines[1:3] == [".include /corner/header.spice", ".include /corner/cells.spice"]
     assert f".include {bench.PHOTODIODE}" in lines
     assert f".include {bench.TOP_LEVEL}" in lines
+    assert f".include {bench.DRIVERS}" in lines
     assert ".include photodiode.inc" not in lines
 
 
@@ -244,8 +246,8 @@ def test_frame_timing_from_the_frame_deck_and_fixture():
     decay, gate, spacing = bench.frame_timing(FRAME_TEXT, COLUMN_TEXT)
     assert (decay.amplitude, decay.lifetime, decay.start, decay.background) == approx(
         (5.4e-6, 4.3 * NS, 310 * NS, 20e-12), rel=1e-12)
-    # drain release at 312.5 - 0.5 + 0.15 ns, gate switch opening at 312.5 + 15 + 0.15 ns
-    assert (gate.opens, gate.closes, gate.edge) == approx((312.15 * NS, 327.65 * NS, 0.3 * NS),
+    # drain release at 312.5 - 0.5 + 0.05 ns, gate switch opening at 312.5 + 15 + 0.05 ns
+    assert (gate.opens, gate.closes, gate.edge) == approx((312.05 * NS, 327.55 * NS, 0.1 * NS),
                                                           rel=1e-12)
     assert spacing == approx(5 * NS, rel=1e-12)
 
@@ -275,10 +277,11 @@ def test_frame_deck_garbled_fails(old, new):
 
 @pytest.mark.parametrize("old, new", [
     (".subckt column", ".subckt frame_column"),
-    ("vngb   ngb   0 pulse(1 0 {topen} 0.3n 0.3n 14.7n 1u)\n", ""),
-    ("pulse(1 0 {topen} 0.3n 0.3n 14.7n 1u)", "pulse(1 0 {topen} 0.3n 0.5n 14.7n 1u)"),
-    ("pulse(0 1 {topen-0.5n} 0.3n", "pulse(1 0 {topen-0.5n} 0.3n"),
-    ("pulse(1 0 {topen} 0.3n", "pulse(1 0 312.5n 0.3n"),
+    ("vpgb   pgb   0 pulse(0 {vdd} {topen} 0.1n 0.1n 14.9n 1u)\n", ""),
+    ("pulse(0 {vdd} {topen} 0.1n 0.1n 14.9n 1u)", "pulse(0 {vdd} {topen} 0.1n 0.5n 14.9n 1u)"),
+    ("pulse({vdd} 0 {topen-0.5n} 0.1n", "pulse(0 {vdd} {topen-0.5n} 0.1n"),
+    ("pulse(0 {vdd} {topen} 0.1n", "pulse(0 {vdd} 312.5n 0.1n"),
+    ("pulse(0 {vdd} {topen} 0.1n", "pulse(0 {vdd2} {topen} 0.1n"),
     ("tau=4.3n", "tau=4.3q"),
 ])
 def test_fixture_garbled_fails(old, new):
@@ -288,9 +291,9 @@ def test_fixture_garbled_fails(old, new):
 
 
 def test_gate_edges_move_with_the_fixture():
-    text = COLUMN_TEXT.replace("{topen-0.5n}", "{topen-1n}").replace("14.7n", "9.7n")
+    text = COLUMN_TEXT.replace("{topen-0.5n}", "{topen-1n}").replace("14.9n", "9.9n")
     _, gate, _ = bench.frame_timing(FRAME_TEXT, text)
-    assert (gate.opens, gate.closes) == approx((311.65 * NS, 322.65 * NS), rel=1e-12)
+    assert (gate.opens, gate.closes) == approx((311.55 * NS, 322.55 * NS), rel=1e-12)
 
 
 # ---------------------------------------------------------------------------
