@@ -11,25 +11,55 @@
 .include drivers.inc
 .include ../spice/peplix.spice
 
+* ---------------------------------------------------------------------------
+* column with lines of its own
+* ---------------------------------------------------------------------------
 .subckt column vdd out range4=1 topen=312.5n tshs=750n i0=0 tau=4.3n t0=310n ibg=20p ip=0 tp=0 wp=1n
 + vcmlevel=0.6 selstep=0 tselstep=350n
-
-* column under test
-xtop vdd 0 pd gate gate_b rst_b sel_b shr shs gain4 vcm iref out
-+    rows_gate rows_gate_b rows_rst_b rows_sel_b  peplix
-xpd  pd 0  photodiode i0={i0} tau={tau} t0={t0} ibg={ibg} ip={ip} tp={tp} wp={wp}
-
-* next stage
-cout out 0 1p
-
-* references
-vvcm  vcmsrc 0 {vcmlevel}
-rvcm  vcmsrc vcm 100
-iiref vdd iref 10u
+xtop   vdd 0 pd gate gate_b rst_b sel_b shr shs gain4 vcm iref out
++      rows_gate rows_gate_b rows_rst_b rows_sel_b  peplix
+xparts vdd pd gain4 vcm iref out  columnparts range4={range4} i0={i0} tau={tau} t0={t0} ibg={ibg}
++      ip={ip} tp={tp} wp={wp} vcmlevel={vcmlevel}
+xlines vdd gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b  columnlines
++      topen={topen} tshs={tshs} selstep={selstep} tselstep={tselstep}
+.ends column
 
 * ---------------------------------------------------------------------------
-* pattern generator, repeating every 1 us
+* column on shared lines
 * ---------------------------------------------------------------------------
+* Columns of one testbench that run the same frame share one columnlines
+* instance of multiplicity N, whose drivers and line loads are then N times
+* those of one column, so every column sees the edges of lines of its own.
+.subckt columnbody vdd out gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b
++ range4=1 i0=0 tau=4.3n t0=310n ibg=20p ip=0 tp=0 wp=1n vcmlevel=0.6
+xtop   vdd 0 pd gate gate_b rst_b sel_b shr shs gain4 vcm iref out
++      rows_gate rows_gate_b rows_rst_b rows_sel_b  peplix
+xparts vdd pd gain4 vcm iref out  columnparts range4={range4} i0={i0} tau={tau} t0={t0} ibg={ibg}
++      ip={ip} tp={tp} wp={wp} vcmlevel={vcmlevel}
+.ends columnbody
+
+* ---------------------------------------------------------------------------
+* photodiode, next stage, references and range line
+* ---------------------------------------------------------------------------
+.subckt columnparts vdd pd gain4 vcm iref out range4=1 i0=0 tau=4.3n t0=310n ibg=20p ip=0 tp=0 wp=1n
++ vcmlevel=0.6
+xpd    pd 0  photodiode i0={i0} tau={tau} t0={t0} ibg={ibg} ip={ip} tp={tp} wp={wp}
+cout   out 0 1p
+vvcm   vcmsrc 0 {vcmlevel}
+rvcm   vcmsrc vcm 100
+iiref  vdd iref 10u
+* gain4, 29 fF at each of 63 other PGAs and 12 mm of metal 3
+vpgain pgain 0 {(1-range4)*vdd}
+xdgain pgain gain4 vdd 0 idleline cline=3.7p rline=300
+.ends columnparts
+
+* ---------------------------------------------------------------------------
+* frame lines, repeating every 1 us
+* ---------------------------------------------------------------------------
+.subckt columnlines vdd gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b
++ topen=312.5n tshs=750n selstep=0 tselstep=350n
+
+* pattern generator
 * The row is selected from the frame start to 770 ns. The other rows hold
 * dark storage nodes, reset once in the first frame.
 vpshr  pshr  0 pulse(0 {vdd} 300n 0.1n 0.1n 699.8n 1u)
@@ -38,7 +68,6 @@ vprst  prst  0 pulse(0 {vdd} 20n 0.1n 0.1n 99.9n 1u)
 vpgate pgate 0 pulse({vdd} 0 {topen-0.5n} 0.1n 0.1n 17.4n 1u)
 vpgb   pgb   0 pulse(0 {vdd} {topen} 0.1n 0.1n 14.9n 1u)
 vpsel  psel  0 pulse({vdd} 0 770n 0.1n 0.1n 229.8n 1u)
-vpgain pgain 0 {(1-range4)*vdd}
 vprows prows 0 pwl(0 0 20n 0 20.1n {vdd} 120n {vdd} 120.1n 0)
 vplow  plow  0 {vdd}
 vphigh phigh 0 0
@@ -47,9 +76,7 @@ vphigh phigh 0 0
 * share of a supply step that passes through sel
 vselect vselect vdd pwl(0 0 {tselstep} 0 {tselstep+1n} {selstep})
 
-* ---------------------------------------------------------------------------
-* line drivers and lines
-* ---------------------------------------------------------------------------
+* drivers and lines
 * Line estimates hold the other 63 loads and the wire. Row lines cross 64
 * pixels at a 15 um pitch on metal 1 (about 0.15 pF and 150 ohm). The PGA
 * lines cross 64 PGAs of 193 um on metal 3 (about 1.9 pF and 300 ohm).
@@ -59,20 +86,18 @@ vselect vselect vdd pwl(0 0 {tselstep} 0 {tselstep+1n} {selstep})
 * sel_b     select 8/0.15, 14 fF
 * shr       PGA reset switch and driver, 10.5 fF
 * shs       PGA signal driver, 5 fF
-* gain4     PGA range switches and drivers, 29 fF
 xdgate pgate gate   vdd     0 fastline cline=0.4p  rline=150
 xdgb   pgb   gate_b vdd     0 fastline cline=0.3p  rline=150
 xdrst  prst  rst_b  vdd     0 rowline  cline=0.35p rline=150
 xdsel  psel  sel_b  vselect 0 rowline  cline=1.05p rline=150
 xdshr  pshr  shr    vdd     0 fastline cline=2.5p  rline=300
 xdshs  pshs  shs    vdd     0 fastline cline=2.2p  rline=300
-xdgain pgain gain4  vdd     0 idleline cline=3.7p  rline=300
 
 * other rows, drain on, gate switch off, not selected
 * Their pixels load these lines as the instance of multiplicity 63.
-xrgate  plow  rows_gate   vdd 0 idleline cline=0.15p rline=150
-xrgb    phigh rows_gate_b vdd 0 idleline cline=0.15p rline=150
-xrrst   prows rows_rst_b  vdd 0 idleline cline=0.15p rline=150
-xrsel   phigh rows_sel_b  vdd 0 idleline cline=0.15p rline=150
+xrgate plow  rows_gate   vdd 0 idleline cline=0.15p rline=150
+xrgb   phigh rows_gate_b vdd 0 idleline cline=0.15p rline=150
+xrrst  prows rows_rst_b  vdd 0 idleline cline=0.15p rline=150
+xrsel  phigh rows_sel_b  vdd 0 idleline cline=0.15p rline=150
 
-.ends column
+.ends columnlines

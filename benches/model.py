@@ -396,8 +396,9 @@ def pulse_edge(line, name):
 def frame_timing(frame_text, column_text):
     """Decay, gate and spacing of the frame testbench's N1 and N2, in SI units.
 
-    The fixture's line drivers invert, so each gate pattern is the
-    complement of its line.
+    The defaults come from the fixture's column and the gate patterns from
+    its frame lines, whose inverting drivers make each pattern the complement
+    of its line.
     """
     subckt = None
     sources = {}
@@ -405,7 +406,9 @@ def frame_timing(frame_text, column_text):
     for line in joined_lines(column_text):
         fields = line.split()
         if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1] == "column":
-            subckt, inside = line, True
+            subckt = line
+        elif fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1] == "columnlines":
+            inside = True
         elif fields[0].lower() == ".ends":
             inside = False
         elif inside and fields[0].lower() in ("vpgate", "vpgb"):

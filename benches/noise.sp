@@ -27,8 +27,10 @@ vpoff  poff  0 0
 xdshs  poff  shs         vdd 0 fastline cline=2.2p  rline=300
 xdgain poff  gain4       vdd 0 idleline cline=3.7p  rline=300
 xdsel  pon   sel_b       vdd 0 rowline  cline=1.05p rline=150
-xdgate poff  gate        vdd 0 fastline cline=0.4p  rline=150
-xdgb   pon   gate_b      vdd 0 fastline cline=0.3p  rline=150
+vpgate pgate 0 0
+vpgb   pgb   0 {vdd}
+xdgate pgate gate        vdd 0 fastline cline=0.4p  rline=150
+xdgb   pgb   gate_b      vdd 0 fastline cline=0.3p  rline=150
 xrgate pon   rows_gate   vdd 0 idleline cline=0.15p rline=150
 xrgb   poff  rows_gate_b vdd 0 idleline cline=0.15p rline=150
 xrrst  pon   rows_rst_b  vdd 0 idleline cline=0.15p rline=150
@@ -94,8 +96,8 @@ alter vvcm acmag = 0
 alter iprobe acmag = 1
 
 * photodiode alone, held by the drain
-alter vgb dc = $vddlevel
-alter vgate dc = 0
+alter vpgb dc = 0
+alter vpgate dc = $vddlevel
 op
 ac lin 1 1e6 1e6
 let cpd = imag(1 / v(pd)) / (2 * pi * 1e6)

@@ -3,6 +3,8 @@ PGA correlated double sample, gain in both ranges and settling at x4
 * pga_cds.sp  PGA alone with a stand-in column line
 * ---------------------------------------------------------------------------
 
+.include drivers.inc
+
 .param vreset = 0.9
 .param step4  = 62.5m
 .param step1  = 250m
@@ -29,15 +31,15 @@ Vpcsrc vdd   pcsrc dc 0.32
 Ibpc   vbpc  0     dc 10u
 XRPC   vbpc  vbpc  pcsrc vdd   sky130_fd_pr__pfet_01v8_lvt w=26 l=1  ad=7.54 as=7.54 pd=52.58 ps=52.58
 
-* ---- frame clocks ----------------------------------------------------------
-Vshr   shrsrc 0    pwl(0 0 1n {vdd} 300n {vdd} 301n 0)
-Rshr   shrsrc shr  100
-Vshs   shssrc 0    pwl(0 0 1n {vdd} 750n {vdd} 751n 0)
-Rshs   shssrc shs  100
-Vhigh  highsrc 0   dc {vdd}
-Rhigh  highsrc high 100
-Vlow   lowsrc 0    dc 0
-Rlow   lowsrc low  100
+* ---- frame clocks, kit inverters through the PGA lines ----------------------
+Vshr   shrsrc 0    pwl(0 {vdd} 1n {vdd} 1.1n 0 300n 0 300.1n {vdd})
+Vshs   shssrc 0    pwl(0 {vdd} 1n {vdd} 1.1n 0 750n 0 750.1n {vdd})
+Vhigh  highsrc 0   dc 0
+Vlow   lowsrc 0    dc {vdd}
+Xdshr  shrsrc  shr  vdd 0 fastline cline=2.5p rline=300
+Xdshs  shssrc  shs  vdd 0 fastline cline=2.2p rline=300
+Xdhigh highsrc high vdd 0 idleline cline=3.7p rline=300
+Xdlow  lowsrc  low  vdd 0 idleline cline=3.7p rline=300
 
 * ---- column stand-ins ------------------------------------------------------
 * Each column is a PWL source through 2 kohm with 0.5 pF, stepping down
