@@ -28,7 +28,8 @@ DRIVERS = pathlib.Path(__file__).resolve().parent / "drivers.inc"
 CF_UNITS = 2
 CIN_UNITS = 8
 # range name: gain4 level and nominal gain
-RANGES = {"x4": ("{vdd}", 4), "x1": ("0", 1)}
+# pattern of the inverting gain4 driver and nominal gain of each range
+RANGES = {"x4": ("0", 4), "x1": ("{vdd}", 1)}
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
             "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
@@ -55,14 +56,15 @@ rcolumn colsource col 2.7k
 ccolumn col 0 1p
 
 * ---------------------------------------------------------------------------
-* clocks from kit buffers on the bench supply through the PGA lines
+* clocks from kit inverters on the bench supply through the PGA lines, each
+* pattern the complement of its line
 * ---------------------------------------------------------------------------
-vpshr  pshr  0 pulse({{vdd}} 0 300n 0.1n 0.1n 699.8n 1u)
-vpshs  pshs  0 pulse({{vdd}} 0 750n 0.1n 0.1n 249.8n 1u)
+vpshr  pshr  0 pulse(0 {{vdd}} 300n 0.1n 0.1n 699.8n 1u)
+vpshs  pshs  0 pulse(0 {{vdd}} 750n 0.1n 0.1n 249.8n 1u)
 vpgain pgain 0 {gain_level}
-xdshr  pshr  shr   vdd 0 rowline cline=2.5p rline=300
-xdshs  pshs  shs   vdd 0 rowline cline=2.2p rline=300
-xdgain pgain gain4 vdd 0 rowline cline=3.7p rline=300
+xdshr  pshr  shr   vdd 0 fastline cline=2.5p rline=300
+xdshs  pshs  shs   vdd 0 fastline cline=2.2p rline=300
+xdgain pgain gain4 vdd 0 idleline cline=3.7p rline=300
 vvcm  vcmsource 0 0.6
 rvcm  vcmsource vcm 100
 

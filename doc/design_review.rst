@@ -572,3 +572,69 @@ ss_hot and ss_cold are given below in mV.
 
 The row select works in triode by design and keeps 213 mV (ss_hot) and
 160 mV (ss_cold) of overdrive at the dark level.
+
+8. Review of the drain-side row select
+--------------------------------------
+
+The review of the drawn PGA (findings E2 and S1, section 9) showed that an
+NMOS row select in triode passes sel's high level to the column, so a row
+driver on the raw supply moves the x4 output by 5.72 mV for a 20 mV VDD
+step. The row select was therefore moved to the follower's drain side as a
+PMOS (pfet_01v8 8/0.15) on the row line sel_b, which is low to select, so the
+selected row's gate sits at VSS. That change and the real testbench
+surrounding of section 9 were written up as a change to the plan and read by
+one reviewer who received only the specification, the plan and that change,
+worked its cases by hand and in small decks of their own with the PDK
+models, and did not see the project's netlists. The findings and what was
+done about them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - In an unselected pixel with a dark storage node the follower is on, so
+       its floating drain, the select's diffusion in the VDD n-well, joins
+       the column line. 63 such pixels moved the column by 311 uV 20 ns and
+       92 uV 50 ns after a 20 mV VDD step (ss, 1.71 V, 70 C, the reviewer's
+       deck), about 0.37 mV at x4, while a 1 pF stand-in for the rows showed
+       nothing.
+     - serious
+     - The select sits in an n-well of its own on vpix, so only its overlap
+       to sel_b reaches the floating drain. The other 63 rows are one pixel
+       instance of multiplicity 63 in the top level, with dark storage nodes
+       and their own row lines from kit inverters on the stepped supply.
+     - supply_step, supply_step_x4 and supply_step_crossings at every
+       corner with the rows as transistors
+   * - P2
+     - At 60 mV of follower margin gm/gds is near 15, so the vpix share of a
+       supply step would be 0.22 mV at x4 against its 0.10 mV line.
+     - moderate
+     - None needed at the measured operating point. With the select in the
+       vpix well its drop is 30 mV at 40 uA, and the follower keeps 188 mV
+       of Vds - Vdsat at the dark level at ss_hot (review_margins, schematic),
+       where the reviewer's deck gives gm/gds near 40.
+     - review_margins (``make review-margins``); supply_step
+   * - P3
+     - Each dark unselected pixel adds 17 to 20 fF to the column line, 1.1 to
+       1.5 pF in all with the wire, against the 1 pF estimate.
+     - minor
+     - The rows are transistors (P1) and the wire estimate alone stays, 1.2 mm
+       of metal 1 at 0.3 fF/um (0.36 pF).
+     - settling_x4 at every corner
+
+The reviewer also found the select's own drop (36 mV at 40 uA, ss, 1.71 V,
+70 C, in the VDD well), the selected row's supply path and the bench
+photodiode as stated, the gate line's edges inside 0.3 ns with three buffers,
+and the PGA lines' edges (3.5 ns rise on shs) slower than the 1 ns of the
+earlier testbenches, so the PGA's share of a supply step is measured again by
+supply_step. Later, the line drivers became single kit inverters, sized per
+line, to keep the simulation time down (section 9). Not checked by the
+reviewer: noise, light pulse, gain, INL, stability, the rail's pass-through,
+start-up and supply current. A sequencer that drives sel_b must hold it high
+while in reset, since a low level selects the row.

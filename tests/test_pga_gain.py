@@ -94,13 +94,14 @@ def test_deck_reads_bias_unless_told_not_to():
 def test_deck_drives_clocks_from_line_drivers():
     deck = pga_gain.deck_text("h.spice", "n.spice")
     assert f".include {pga_gain.DRIVERS}" in deck
-    assert "xdshs  pshs  shs   vdd 0 rowline" in deck and "rshs" not in deck
+    assert "xdshs  pshs  shs   vdd 0 fastline" in deck and "rshs" not in deck
+    assert "vpshs  pshs  0 pulse(0 {vdd} 750n" in deck
 
 
 def test_deck_ranges_set_gain_pin_and_nominal():
     x4 = pga_gain.deck_text("h.spice", "n.spice", range_name="x4")
     x1 = pga_gain.deck_text("h.spice", "n.spice", range_name="x1")
-    assert "vpgain pgain 0 {vdd}" in x4 and "/ 4 - 1)" in x4 and 'echo "x4_dark_v' in x4
-    assert "vpgain pgain 0 0" in x1 and "/ 1 - 1)" in x1 and 'echo "x1_step_v' in x1
+    assert "vpgain pgain 0 0" in x4 and "/ 4 - 1)" in x4 and 'echo "x4_dark_v' in x4
+    assert "vpgain pgain 0 {vdd}" in x1 and "/ 1 - 1)" in x1 and 'echo "x1_step_v' in x1
     with pytest.raises(pga_gain.BenchError):
         pga_gain.deck_text("h.spice", "n.spice", range_name="x2")
