@@ -34,8 +34,21 @@ XCS      store  vss     sky130_fd_pr__cap_mim_m3_1  w=8.5 l=8.5
 XMS      drain  sel_b   vpix   vpix sky130_fd_pr__pfet_01v8      w=8    l=0.15 nf=2   ad=1.16  as=2.32  pd=8.58  ps=17.16
 
 * source follower
-* gm/ID near 8.4 at L 0.5 (nfet_01v8_lvt table, 13.3 A/m at 40 uA). L 0.5
-* keeps gm for column settling at that Vgs. Its source is the column line.
-XMF      drain  store   col    vss  sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.5          ad=0.87  as=0.87  pd=6.58  ps=6.58
+* Its body is its source, in an isolated p-well, so its gain is near 0.99
+* against 0.87 for the lvt device with its body on VSS, and x1 full scale
+* needs about 0.51 V on store against 0.58 V. The gate switch keeps that much
+* more drive at the bottom of the range. Free of body effect, the regular-Vt
+* device sits within 15 mV of the lvt device's Vgs (40 uA, gm/ID near 7.9 at
+* tt). L 0.5 keeps gm for column settling. Its source is the column line.
+XMF      drain  store   col    col  sky130_fd_pr__nfet_01v8      w=3    l=0.5          ad=0.87  as=0.87  pd=6.58  ps=6.58
+
+* isolated p-well
+* About 4.5 x 3 um of p-well on col in a deep n-well ring that joins the
+* select's n-well on vpix. The kit's p-well to deep n-well diode has a
+* 0.9 nohm series resistance that stalled the column benches, so the
+* junction is placed as its capacitance near 0.5 V reverse (kit cj and cjsw),
+* and the deep n-well's own junction as its capacitance to VSS.
+Cwell    col    vpix   9f
+Cdeep    vpix   vss    2f
 
 .ends pixel
