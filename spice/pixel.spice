@@ -14,11 +14,11 @@ XMD      pd     gate    vdd    vdd  sky130_fd_pr__pfet_01v8      w=2    l=0.15  
 * the held node sits a few mV above VDD, and 26 mV above it after a 20 mV
 * supply drop. At L 0.15 each switch then leaked 0.12 to 0.62 nA out of it at
 * fs, 1.71 V, 70 C, and the node followed VDD. Longer channels keep that
-* under 2.5 pA. The gate switch stops at L 0.25 because its drive near the
-* bottom of the x1 range, with the storage node near 1.1 V, sets how far the
-* node follows the photodiode inside the gate. At L 0.35 the column swing
-* stopped near 0.47 V at ss_cold.
-XMG      store  gate_b  pd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.25  ad=0.122 as=0.244 pd=1.13  ps=2.26
+* under 2.5 pA. The gate switch must carry x1 full scale as a 1 ns pulse
+* with store near 1.2 V at ss_cold, and pd fell to -7 mV there at L 0.25.
+* L 0.2 keeps pd at 0.13 V and adds no overlap to gate_b, where each added
+* um of width raised the held node's share of a VDD step by about 0.4%.
+XMG      store  gate_b  pd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.2   ad=0.122 as=0.244 pd=1.13  ps=2.26
 XMR      store  rst_b   vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.35  ad=0.122 as=0.244 pd=1.13  ps=2.26
 
 * storage capacitor
