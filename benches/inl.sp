@@ -2,8 +2,8 @@ PEPLIX INL testbench: nine levels in each range
 * ---------------------------------------------------------------------------
 * inl.sp  linearity of both ranges from the column line
 * ---------------------------------------------------------------------------
-* Nine light levels per range span a 0.5 V output swing from dark. A first
-* run scales the levels to that swing at this corner. Each frame then prints
+* Nine light levels per range span a 0.5 V output swing from dark. Two first
+* runs scale the levels to that swing at this corner. Each frame then prints
 * its column step at the sample instants and its output, and inl.py fits the
 * line.
 
@@ -15,7 +15,7 @@ vdd vdd 0 {vdd}
 xlines vdd gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnlines m=18
 
 * x4
-.param full4=40u
+.param full4=28u
 xl4_0 vdd o4_0 gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody range4=1 ip={full4*0/8} tp=316n
 xl4_1 vdd o4_1 gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody range4=1 ip={full4*1/8} tp=316n
 xl4_2 vdd o4_2 gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody range4=1 ip={full4*2/8} tp=316n
@@ -27,7 +27,7 @@ xl4_7 vdd o4_7 gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b 
 xl4_8 vdd o4_8 gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody range4=1 ip={full4*8/8} tp=316n
 
 * x1
-.param full1=160u
+.param full1=110u
 xl1_0 vdd o1_0 gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody range4=0 ip={full1*0/8} tp=316n
 xl1_1 vdd o1_1 gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody range4=0 ip={full1*1/8} tp=316n
 xl1_2 vdd o1_2 gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody range4=0 ip={full1*2/8} tp=316n
@@ -47,18 +47,24 @@ save o4_0 o4_1 o4_2 o4_3 o4_4 o4_5 o4_6 o4_7 o4_8
 + xl1_0.xtop.col xl1_1.xtop.col xl1_2.xtop.col xl1_3.xtop.col xl1_4.xtop.col
 + xl1_5.xtop.col xl1_6.xtop.col xl1_7.xtop.col xl1_8.xtop.col
 
-* scale both ranges to a 0.5 V swing
-tran 0.1n 950n 0 0.5n
-meas tran low4 avg v(o4_0) from=880n to=920n
-meas tran high4 avg v(o4_8) from=880n to=920n
-meas tran low1 avg v(o1_0) from=880n to=920n
-meas tran high1 avg v(o1_8) from=880n to=920n
-let full4 = 40u * 0.5 / (high4 - low4)
-let full1 = 160u * 0.5 / (high1 - low1)
-alterparam full4 = $&full4
-alterparam full1 = $&full1
-reset
-unlet low4 high4 low1 high1
+* scale both ranges to a 0.5 V swing, twice, because a first guess past
+* full scale clips the x4 output and starves the x1 transfer
+set full4 = 28u
+set full1 = 110u
+foreach round 1 2
+  tran 0.1n 950n 0 0.5n
+  meas tran low4 avg v(o4_0) from=880n to=920n
+  meas tran high4 avg v(o4_8) from=880n to=920n
+  meas tran low1 avg v(o1_0) from=880n to=920n
+  meas tran high1 avg v(o1_8) from=880n to=920n
+  let scaled4 = $full4 * 0.5 / (high4 - low4)
+  let scaled1 = $full1 * 0.5 / (high1 - low1)
+  set full4 = $&scaled4
+  set full1 = $&scaled1
+  alterparam full4 = $full4
+  alterparam full1 = $full1
+  reset
+end
 
 tran 0.1n 950n 0 0.5n
 foreach range 4 1
