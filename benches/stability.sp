@@ -1,13 +1,15 @@
-PGA loop gain by Tian's method in its four feedback configurations
+PGA loop gain by Tian's method in its five feedback configurations
 * ---------------------------------------------------------------------------
 * stability.sp  phase margin of the PGA amplifier loop
 * ---------------------------------------------------------------------------
-* Four columns, each held static in one configuration, with the pixel
+* Five columns, each held static in one configuration, with the pixel
 * selected and its storage node held by the storage reset. Each column is
 * built from the blocks of the top level, so the loop can be broken between
-* the PGA's output and its feedback port outside the drawn cell.
+* the PGA's output and its feedback port outside the drawn cell. The hold at
+* x1 has the highest feedback factor (about 0.87).
 
 .include photodiode.inc
+.include drivers.inc
 .include ../spice/peplix.spice
 
 * ---- column with the PGA loop open -------------------------------------------
@@ -26,16 +28,16 @@ xpga   vdd vss col shr shs gain4 vcm vbn vbnc vbp vbpc out fb  pga
 Vdd    vdd   0     dc {vdd}
 Vcmsrc vcmsrc 0    dc 0.6
 Rcm    vcmsrc vcm  100
-Iref1  vdd   iref_xreset dc 10u
-Iref2  vdd   iref_xx1    dc 10u
-Iref3  vdd   iref_xx4    dc 10u
-Iref4  vdd   iref_xhold  dc 10u
+Iref1  vdd   iref_xreset  dc 10u
+Iref2  vdd   iref_xx1     dc 10u
+Iref3  vdd   iref_xx4     dc 10u
+Iref4  vdd   iref_xhold   dc 10u
+Iref5  vdd   iref_xholdx1 dc 10u
 
 * ---- static control levels ---------------------------------------------------
-Vhigh  highsrc 0   dc {vdd}
-Rhigh  highsrc high 100
-Vlow   lowsrc 0    dc 0
-Rlow   lowsrc low  100
+* kit buffers on the bench supply, inputs tied to the rails
+Xhigh  vdd   high  vdd   0     rowline
+Xlow   0     low   vdd   0     rowline
 
 * Outside reset the reset switch gate is held just above threshold by a
 * replica of that switch carrying 20 nA from vcm, not at 0 V. Its conduction
@@ -46,39 +48,45 @@ Irep   vdd   weak  dc 20n
 XREP   weak  weak  vcm   0     sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ---- columns ---------------------------------------------------------------
-*             pd        gate gate_b rst_b sel  shr  shs  gain4
-Xxreset vdd 0 pd_xreset low  high   low   high high high high vcm iref_xreset out_xreset fb_xreset opencolumn
-Xxx1    vdd 0 pd_xx1    low  high   low   high weak high low  vcm iref_xx1    out_xx1    fb_xx1    opencolumn
-Xxx4    vdd 0 pd_xx4    low  high   low   high weak high high vcm iref_xx4    out_xx4    fb_xx4    opencolumn
-Xxhold  vdd 0 pd_xhold  low  high   low   high weak low  high vcm iref_xhold  out_xhold  fb_xhold  opencolumn
-XPDreset pd_xreset 0 photodiode
-XPDx1    pd_xx1    0 photodiode
-XPDx4    pd_xx4    0 photodiode
-XPDhold  pd_xhold  0 photodiode
-Cout_xreset out_xreset 0 1p
-Cout_xx1    out_xx1    0 1p
-Cout_xx4    out_xx4    0 1p
-Cout_xhold  out_xhold  0 1p
+*                  pd          gate gate_b rst_b sel  shr  shs  gain4
+Xxreset   vdd 0    pd_xreset   low  high   low   high high high high  vcm iref_xreset  out_xreset  fb_xreset  opencolumn
+Xxx1      vdd 0    pd_xx1      low  high   low   high weak high low   vcm iref_xx1     out_xx1     fb_xx1     opencolumn
+Xxx4      vdd 0    pd_xx4      low  high   low   high weak high high  vcm iref_xx4     out_xx4     fb_xx4     opencolumn
+Xxhold    vdd 0    pd_xhold    low  high   low   high weak low  high  vcm iref_xhold   out_xhold   fb_xhold   opencolumn
+Xxholdx1  vdd 0    pd_xholdx1  low  high   low   high weak low  low   vcm iref_xholdx1 out_xholdx1 fb_xholdx1 opencolumn
+XPDreset  pd_xreset  0 photodiode
+XPDx1     pd_xx1     0 photodiode
+XPDx4     pd_xx4     0 photodiode
+XPDhold   pd_xhold   0 photodiode
+XPDholdx1 pd_xholdx1 0 photodiode
+Cout_xreset  out_xreset  0 1p
+Cout_xx1     out_xx1     0 1p
+Cout_xx4     out_xx4     0 1p
+Cout_xhold   out_xhold   0 1p
+Cout_xholdx1 out_xholdx1 0 1p
 
 * ---- loop break, out to fb -----------------------------------------------------
-Vloop_xreset out_xreset fb_xreset dc 0 ac 0
-Vloop_xx1    out_xx1    fb_xx1    dc 0 ac 0
-Vloop_xx4    out_xx4    fb_xx4    dc 0 ac 0
-Vloop_xhold  out_xhold  fb_xhold  dc 0 ac 0
+Vloop_xreset  out_xreset  fb_xreset  dc 0 ac 0
+Vloop_xx1     out_xx1     fb_xx1     dc 0 ac 0
+Vloop_xx4     out_xx4     fb_xx4     dc 0 ac 0
+Vloop_xhold   out_xhold   fb_xhold   dc 0 ac 0
+Vloop_xholdx1 out_xholdx1 fb_xholdx1 dc 0 ac 0
 
 * ---- current injection at fb ---------------------------------------------------
-Iinj_xreset 0 fb_xreset dc 0 ac 0
-Iinj_xx1    0 fb_xx1    dc 0 ac 0
-Iinj_xx4    0 fb_xx4    dc 0 ac 0
-Iinj_xhold  0 fb_xhold  dc 0 ac 0
+Iinj_xreset  0 fb_xreset  dc 0 ac 0
+Iinj_xx1     0 fb_xx1     dc 0 ac 0
+Iinj_xx4     0 fb_xx4     dc 0 ac 0
+Iinj_xhold   0 fb_xhold   dc 0 ac 0
+Iinj_xholdx1 0 fb_xholdx1 dc 0 ac 0
 
 .control
 set num_threads=1
-save v(fb_xreset) v(fb_xx1) v(fb_xx4) v(fb_xhold) i(vloop_xreset) i(vloop_xx1) i(vloop_xx4) i(vloop_xhold)
+save v(fb_xreset) v(fb_xx1) v(fb_xx4) v(fb_xhold) v(fb_xholdx1)
+save i(vloop_xreset) i(vloop_xx1) i(vloop_xx4) i(vloop_xhold) i(vloop_xholdx1)
 
 * Tian's method: a voltage run (Vloop at 1) and a current run (injection at
 * 1) per configuration, combined as T = (Tv Ti - 1) / (Tv + Ti + 2).
-foreach inst xreset xx1 xx4 xhold
+foreach inst xreset xx1 xx4 xhold xholdx1
   alter @vloop_{$inst}[acmag] = 1
   ac dec 40 1e3 3e9
   let vfb = v(fb_{$inst})
@@ -109,15 +117,18 @@ echo "pm_reset = $pm_xreset"
 echo "pm_x1 = $pm_xx1"
 echo "pm_x4 = $pm_xx4"
 echo "pm_hold = $pm_xhold"
+echo "pm_hold_x1 = $pm_xholdx1"
 echo "ugf_reset_mhz = $ugf_xreset"
 echo "ugf_x1_mhz = $ugf_xx1"
 echo "ugf_x4_mhz = $ugf_xx4"
 echo "ugf_hold_mhz = $ugf_xhold"
-let margins = vector(4)
+echo "ugf_hold_x1_mhz = $ugf_xholdx1"
+let margins = vector(5)
 let margins[0] = $pm_xreset
 let margins[1] = $pm_xx1
 let margins[2] = $pm_xx4
 let margins[3] = $pm_xhold
+let margins[4] = $pm_xholdx1
 let phase_margin_deg = vecmin(margins)
 echo "phase_margin_deg = $&phase_margin_deg"
 .endc
