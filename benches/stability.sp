@@ -15,12 +15,14 @@ PGA loop gain by Tian's method in its five feedback configurations
 * ---- column with the PGA loop open -------------------------------------------
 * Same blocks and column-line load as the top level, with out and fb on two
 * ports.
-.subckt opencolumn vdd vss pd gate gate_b rst_b sel shr shs gain4 vcm iref out fb
+.subckt opencolumn vdd vss pd gate gate_b rst_b sel_b shr shs gain4 vcm iref out fb
++ rows_gate rows_gate_b rows_rst_b rows_sel_b
 xbias  vdd vss iref vbn vbnc vbp vbpc  bias
 xrail  vdd vss vpix                    rail
-xpixel vdd vpix vss pd gate gate_b rst_b sel col  pixel
+xpixel vdd vpix vss pd gate gate_b rst_b sel_b col  pixel
+xrows  vdd vpix vss rows_pd rows_gate rows_gate_b rows_rst_b rows_sel_b col  pixel  m=63
 xload  col vbn vss  column_load
-ccol   col vss 1p
+ccol   col vss 0.36p
 xpga   vdd vss col shr shs gain4 vcm vbn vbnc vbp vbpc out fb  pga
 .ends opencolumn
 
@@ -35,9 +37,9 @@ Iref4  vdd   iref_xhold   dc 10u
 Iref5  vdd   iref_xholdx1 dc 10u
 
 * ---- static control levels ---------------------------------------------------
-* kit buffers on the bench supply, inputs tied to the rails
-Xhigh  vdd   high  vdd   0     rowline
-Xlow   0     low   vdd   0     rowline
+* kit inverters on the bench supply, inputs tied to the rails
+Xhigh  0     high  vdd   0     idleline
+Xlow   vdd   low   vdd   0     idleline
 
 * Outside reset the reset switch gate is held just above threshold by a
 * replica of that switch carrying 20 nA from vcm, not at 0 V. Its conduction
@@ -48,12 +50,19 @@ Irep   vdd   weak  dc 20n
 XREP   weak  weak  vcm   0     sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ---- columns ---------------------------------------------------------------
-*                  pd          gate gate_b rst_b sel  shr  shs  gain4
-Xxreset   vdd 0    pd_xreset   low  high   low   high high high high  vcm iref_xreset  out_xreset  fb_xreset  opencolumn
-Xxx1      vdd 0    pd_xx1      low  high   low   high weak high low   vcm iref_xx1     out_xx1     fb_xx1     opencolumn
-Xxx4      vdd 0    pd_xx4      low  high   low   high weak high high  vcm iref_xx4     out_xx4     fb_xx4     opencolumn
-Xxhold    vdd 0    pd_xhold    low  high   low   high weak low  high  vcm iref_xhold   out_xhold   fb_xhold   opencolumn
-Xxholdx1  vdd 0    pd_xholdx1  low  high   low   high weak low  low   vcm iref_xholdx1 out_xholdx1 fb_xholdx1 opencolumn
+* The selected pixel's storage node and the other rows' are held by their
+* storage resets, and the other rows are not selected.
+*                  pd          gate gate_b rst_b sel_b shr  shs  gain4
+Xxreset   vdd 0    pd_xreset   low  high   low   low   high high high  vcm iref_xreset  out_xreset  fb_xreset
++ low high low high  opencolumn
+Xxx1      vdd 0    pd_xx1      low  high   low   low   weak high low   vcm iref_xx1     out_xx1     fb_xx1
++ low high low high  opencolumn
+Xxx4      vdd 0    pd_xx4      low  high   low   low   weak high high  vcm iref_xx4     out_xx4     fb_xx4
++ low high low high  opencolumn
+Xxhold    vdd 0    pd_xhold    low  high   low   low   weak low  high  vcm iref_xhold   out_xhold   fb_xhold
++ low high low high  opencolumn
+Xxholdx1  vdd 0    pd_xholdx1  low  high   low   low   weak low  low   vcm iref_xholdx1 out_xholdx1 fb_xholdx1
++ low high low high  opencolumn
 XPDreset  pd_xreset  0 photodiode
 XPDx1     pd_xx1     0 photodiode
 XPDx4     pd_xx4     0 photodiode
