@@ -15,11 +15,19 @@
 * column with lines of its own
 * ---------------------------------------------------------------------------
 .subckt column vdd out range4=1 topen=312.5n tshs=750n i0=0 tau=4.3n t0=310n ibg=20p ip=0 tp=0 wp=1n
-+ vcmlevel=0.6 selstep=0 tselstep=350n
++ vcmlevel=0.6 selstep=0 tselstep=350n rows=0
 xtop   vdd 0 pd gate gate_b rst_b sel_b shr shs gain4 vcm iref out
 +      rows_gate rows_gate_b rows_rst_b rows_sel_b  peplix
-xparts vdd pd gain4 vcm iref out  columnparts range4={range4} i0={i0} tau={tau} t0={t0} ibg={ibg}
+xparts vdd lit gain4 vcm iref out  columnparts range4={range4} i0={i0} tau={tau} t0={t0} ibg={ibg}
 +      ip={ip} tp={tp} wp={wp} vcmlevel={vcmlevel}
+vpd    pd lit 0
+
+* other rows under the same light
+* With the whole column lit, each of the other rows' drains draws what the
+* drain under test draws until the gate pattern releases pd. rows of them
+* are drawn from the drain supply inside the top level, after its strap.
+vwindow window 0 pulse(1 0 {topen-0.6n} 0.1n 0.1n {999.8n-topen} 1u)
+bothers xtop.vdrain 0 i = {rows} * i(vpd) * v(window)
 xlines vdd gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b  columnlines
 +      topen={topen} tshs={tshs} selstep={selstep} tselstep={tselstep}
 .ends column
