@@ -18,8 +18,9 @@ The five-transistor pixel holds its photodiode at VDD through a PMOS drain
 outside the gate. When the gate opens, the drain turns off and a PMOS gate
 switch joins the photodiode to a MIM storage node that was reset to VDD
 earlier in the frame, so both discharge together from the first photon. A
-source follower on the filtered rail vpix drives the column line through an
-lvt row select, and the column load sinks about 40 uA. The switched-capacitor
+source follower drives the column line, fed from the filtered rail vpix
+through a PMOS row select on its drain side, and the column load sinks about
+40 uA. The switched-capacitor
 PGA takes the reset level when shr falls and the signal level when shs falls,
 and holds their difference at the output until the next frame.
 
@@ -37,9 +38,9 @@ below.
 
    bench photodiode      pixel (5T)                     column line                  PGA (drawn)
    40 fF, I(t) --pd--> drain, gate switch,   --col--+-- column_load (40 uA)   col --S_in-- Cin 8u --S_b--+ vg
-                       storage reset, C_s,          |                                                 |
-                       SF on vpix,                  +-- 63 unselected rows          Cf 2u, +6u at x1 |
-                       row select (lvt)                 and wire (1 pF, est.)       (parked at x4)   |
+   (kit diode inside)  storage reset, C_s,          |                                                 |
+                       SF, PMOS row select          +-- 63 other rows (m = 63)      Cf 2u, +6u at x1 |
+                       from vpix (sel_b)                and wire (0.36 pF, est.)    (parked at x4)   |
                                                                                     fb --- OTA ------+-- out (1 pF)
    vdd --> rail (native cascode follower, gate on a 13 us RC from VDD) --> vpix --> SF drains
    iref (10 uA) --> bias (cascode mirror) --> vbn, vbnc, vbp, vbpc --> column_load, OTA
@@ -101,9 +102,10 @@ VDD.
    * - rst_b
      - clock
      - Low resets the storage node to VDD
-   * - sel
+   * - sel_b
      - row line
-     - High selects the row, driven from a filtered supply (section 4)
+     - Low selects the row. The select is a PMOS between vpix and the
+       follower's drain, so the selected row's line sits at VSS.
    * - shr
      - clock
      - High resets the PGA with out tied to vg, the falling edge takes the
@@ -126,6 +128,12 @@ VDD.
      - vcm + G (V_col at the reset sample - V_col at the signal sample),
        drives 1 pF
 
+The other 63 rows of the column are one pixel instance of multiplicity 63 in
+the top level. Their row lines are the pins rows_gate, rows_gate_b, rows_rst_b
+and rows_sel_b, which the testbenches hold at drain on, gate switch off and
+not selected, with one storage reset in the first frame so that their
+storage nodes sit dark at VDD.
+
 Inside the column the PGA has one more port, fb, which carries the Cf bottom
 plates, the reset switch and the x1 output-side switches. The top level joins
 it to out, and the stability testbench breaks the loop between the two.
@@ -134,9 +142,11 @@ it to out, and the stability testbench breaks the loop between the two.
 ---------------
 
 A frame lasts 1 us and repeats. The events of one frame are given in the next
-table as the testbenches drive them. Each time is where the edge starts,
-counted from the frame start, and t0 = 310 ns is the end of the excitation.
-The gate opens at t0 + 2.5 ns in N0 and N1 and at t0 + 7.5 ns in N2.
+table as the testbenches' pattern generator sets them. Each time is where the
+pattern's edge starts, counted from the frame start, and t0 = 310 ns is the
+end of the excitation. Each line follows its pattern after the delay and edge
+of its driver and line (section 4). The gate opens at t0 + 2.5 ns in N0 and N1
+and at t0 + 7.5 ns in N2.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +156,7 @@ The gate opens at t0 + 2.5 ns in N0 and N1 and at t0 + 7.5 ns in N2.
      - N0, N1 (ns)
      - N2 (ns)
    * - shr and shs high from the end of the previous frame, PGA in reset,
-       Cin tracks col
+       Cin tracks col, sel_b low selects the row
      - 0
      - 0
    * - rst_b falls, storage node reset to VDD
@@ -176,6 +186,9 @@ The gate opens at t0 + 2.5 ns in N0 and N1 and at t0 + 7.5 ns in N2.
    * - shs falls, signal sample, out holds
      - 750
      - 750
+   * - sel_b rises, row released
+     - 770
+     - 770
    * - Next stage reads out (the testbenches average 880 to 920 ns)
      - 800 to 980
      - 800 to 980
@@ -183,8 +196,7 @@ The gate opens at t0 + 2.5 ns in N0 and N1 and at t0 + 7.5 ns in N2.
      - 999
      - 999
 
-Edges last 0.3 ns on gate and gate_b and 1 ns elsewhere, each driven through
-100 ohm. At the falling edge of shs the PGA's own driver chain opens XSB
+At the falling edge of shs the PGA's own driver chain opens XSB
 first, at the virtual-ground level, and the input transmission gate 2.0 to
 3.8 ns later, so the input gate's channel charge stays off Cf.
 
@@ -201,20 +213,17 @@ array and the chip around it.
 
    * - Item
      - Rule
-   * - Row driver
-     - The driver of sel must be supplied from VDD through a low-pass of at
-       least 10 us (100 kohm and 100 pF in the testbenches), and sel's high
-       level is that filtered supply. The row select works in triode, so with
-       sel on the raw supply a 20 mV VDD step changes its drop between the two
-       samples. That moved the x4 output by 5.2 mV at tt and 6.5 mV at ss_cold
-       in one schematic run outside sign-off.
-   * - Clock levels
-     - gate, gate_b, rst_b, shr, shs and gain4 swing from 0 to the column's own
-       VDD, from drivers on the same supply with about 100 ohm of source
-       resistance, so a supply step reaches them together with the column.
+   * - Line drivers
+     - Every control line is driven from the column's own VDD, so its high
+       level and the driver's current follow a supply step together with the
+       column. The testbenches drive each line with a kit inverter
+       (sky130_fd_sc_hd) through three RC sections holding the line's other
+       loads and wire, as listed in the next table. With sel_b low the
+       select's gate sits at VSS, so the row driver's supply does not reach
+       the output (sel_share_mv of supply_step).
    * - Gate order
      - gate rises 0.5 ns before gate_b falls, and gate_b rises 2 ns before gate
-       falls, with 0.3 ns edges. The drain and the gate switch must never
+       falls, at the patterns. The drain and the gate switch must never
        conduct together, because the drain would pull the storage node up.
    * - Supply steps
      - A 20 mV VDD step is specified from 50 ns after the reset sample up to
@@ -235,14 +244,68 @@ array and the chip around it.
      - gain4 is static in every testbench, so a range change is specified only
        before a frame starts.
    * - Column line
-     - 63 unselected rows and their wire, estimated at 1 pF. A longer column
-       changes settling.
+     - 63 other rows with dark storage nodes, as transistors, and 1.2 mm of
+       metal 1 estimated at 0.36 pF. A longer column changes settling.
    * - Photodiode
-     - 40 fF junction, with 20 pA of background current in every testbench
-       built on the column fixture.
+     - 40 fF at the 1.8 V reset level, of which about 5 fF is a kit n+/p-well
+       junction diode (2.5 x 2.5 um) that clamps pd near -0.8 V at 0.4 mA,
+       with 20 pA of background current in every testbench built on the
+       column fixture.
    * - Power-up
      - vpix settles in up to 70 us after power-up (section 8), and frames
        before that are not valid.
+
+The line estimates of the testbenches are given in the next table. Each holds
+the line's other 63 loads and its wire. Row lines cross 64 pixels at a 15 um
+pitch on metal 1, and the PGA lines cross 64 PGAs of 193 um on metal 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 14 14 42
+
+   * - Line
+     - Driver
+     - R (ohm)
+     - C (pF)
+     - Load of one pixel or PGA
+   * - gate
+     - inv_16
+     - 150
+     - 0.4
+     - drain gate and overlap, 3.5 fF
+   * - gate_b
+     - inv_16
+     - 150
+     - 0.3
+     - gate switch, 2.2 fF
+   * - rst_b
+     - inv_4
+     - 150
+     - 0.35
+     - storage reset, 2.9 fF
+   * - sel_b
+     - inv_4
+     - 150
+     - 1.05
+     - row select 8/0.15, 14 fF
+   * - shr
+     - inv_16
+     - 300
+     - 2.5
+     - PGA reset switch and driver, 10.5 fF
+   * - shs
+     - inv_16
+     - 300
+     - 2.2
+     - PGA signal driver, 5 fF
+   * - gain4
+     - inv_1
+     - 300
+     - 3.7
+     - PGA range switches and drivers, 29 fF
+
+At ss, 1.71 V, 70 C an inv_16 line falls in 0.25 ns and rises in 0.53 ns into
+0.4 pF, and falls in 1.8 ns and rises in 3.5 ns into the PGA lines.
 
 5. Electrical characteristics
 -----------------------------

@@ -5,14 +5,17 @@ diagnostic chip. It runs from a single 1.71 to 1.89 V supply over 0 to 70 C. A f
 integrates photocharge only inside a gate that opens after the excitation pulse. Outside the gate a
 PMOS drain holds the photodiode at VDD. Inside it the drain turns off and a PMOS gate switch joins the
 photodiode to a MIM storage node reset to VDD, so both discharge together from the first photon. A
-source follower on a filtered rail (vpix) drives the column line, and a switched-capacitor PGA with
-gains of 1 and 4 forms the correlated double sample of the reset and signal levels. Three frames give
+source follower drives the column line, fed from a filtered rail (vpix) through a PMOS row select on its
+drain side, and a switched-capacitor PGA with gains of 1 and 4 forms the correlated double sample of the
+reset and signal levels. Three frames give
 the lifetime by rapid lifetime determination with background subtraction,
 tau = dT / ln((N1 - N0) / (N2 - N0)), with N0 a frame without excitation and dT = 5 ns.
 
 Every block is a hand-written SPICE subcircuit sized from gm/ID tables. The PGA is drawn by a gdstk
 script (section 5), passes DRC and LVS, and every column testbench simulates its extraction; the other
-blocks are simulated as schematics with junction areas and estimated wire loads. A Python model of the
+blocks are simulated as schematics with junction areas and estimated wire loads. Every testbench
+drives the control lines from kit inverters on the column's own stepped supply through the lines'
+estimated loads, and the bench photodiode carries a kit junction diode. A Python model of the
 column's errors, noise and lifetime extraction (`model/`) is fitted at every corner from simulations of
 the blocks and held against three transistor frames.
 
@@ -27,9 +30,9 @@ The column and its testbench sources are shown below.
 ```
  bench photodiode      pixel (5T)                     column line                  PGA (drawn)
  40 fF, I(t) --pd--> drain, gate switch,   --col--+-- column_load (40 uA)   col --S_in-- Cin 8u --S_b--+ vg
-                     storage reset, C_s,          |                                                 |
-                     SF on vpix,                  +-- 63 unselected rows          Cf 2u, +6u at x1 |
-                     row select (lvt)                 and wire (1 pF, est.)       (parked at x4)   |
+ (kit diode inside)  storage reset, C_s,          |                                                 |
+                     SF, PMOS row select          +-- 63 other rows (m = 63)      Cf 2u, +6u at x1 |
+                     from vpix (sel_b)                and wire (0.36 pF, est.)    (parked at x4)   |
                                                                                   fb --- OTA ------+-- out (1 pF)
  vdd --> rail (native cascode follower, gate on a 13 us RC from VDD) --> vpix --> SF drains
  iref (10 uA) --> bias (cascode mirror) --> vbn, vbnc, vbp, vbpc --> column_load, OTA
@@ -40,7 +43,7 @@ The blocks are listed in the next table. Each is one subcircuit file in `spice/`
 
 | Block | File | Contents |
 |---|---|---|
-| pixel | `spice/pixel.spice` | drain (pfet_01v8 2/0.15), gate switch (0.84/0.25) and storage reset (0.84/0.35) with a shared storage-side diffusion, C_s (MIM, 72 um2, about 150 fF), SF (nfet_01v8_lvt 3/0.5), row select (nfet_01v8_lvt 16/0.15) |
+| pixel | `spice/pixel.spice` | drain (pfet_01v8 2/0.15), gate switch (0.84/0.25) and storage reset (0.84/0.35) with a shared storage-side diffusion, C_s (MIM, 72 um2, about 150 fF), SF (nfet_01v8_lvt 3/0.5), row select on the SF's drain (pfet_01v8 8/0.15 in its own n-well on vpix) |
 | rail | `spice/rail.spice` | two-section poly/MIM low-pass from VDD, power-up diode, native follower (nfet_05v0_nvt 100/1.5) under a native cascode (nfet_03v3_nvt 100/0.9), vpix decoupling |
 | column_load | `spice/column_load.spice` | nfet_01v8 36/4 on vbn, about 40 uA |
 | pga | `spice/pga.spice` | lvt input transmission gate, 16 MIM units of 196 um2 (8 Cin, 2 Cf, 6 x1), top-plate sampling switch XSB between the Cin top plates and vg, NMOS-only reset and vg switches, output-side transmission gates, switch drivers with the sampling-edge chain, OTA; drawn in `layout/pga.py` |
@@ -56,41 +59,42 @@ The pins of the column are listed below. Clock levels are 0 and VDD.
 | gate | High inside the exposure gate, turns the drain off |
 | gate_b | Low inside the exposure gate, turns the gate switch on |
 | rst_b | Low resets the storage node to VDD |
-| sel | High selects the row |
+| sel_b | Low selects the row; the select's gate then sits at VSS |
 | shr | High resets the PGA with out tied to vg; the falling edge takes the reset sample |
 | shs | High joins col to Cin; the falling edge takes the signal sample and out holds |
 | gain4 | Static range select, high for x4 and low for x1 |
 | vcm | Common-mode reference, 0.60 V |
 | iref | Reference current, 10 uA, counted in the supply current |
 | out | CDS output, vcm + G (V_col at reset sample - V_col at signal sample), drives 1 pF |
+| rows_gate, rows_gate_b, rows_rst_b, rows_sel_b | Row lines of the other 63 rows, one pixel instance of multiplicity 63 in the top level |
 
 Inside the column the PGA has one more port, fb, which carries the Cf bottom plates, the reset switch
 and the x1 output-side switches. The top level joins it to out, and the stability testbench breaks the
 loop between the two.
 
-The row driver of sel must be supplied from VDD through a low-pass of at least 10 us. With sel's high
-level on the raw supply, a 20 mV VDD step changes the row select's triode drop between the two samples,
-and the x4 output moves by 5.2 mV at tt and 6.5 mV at ss_cold (schematic, supply_step bench run once
-outside CI with the row driver moved to the raw supply). Every testbench drives sel this way, and every other clock follows the stepped VDD.
+Every control line comes from the column's own VDD, and the testbenches drive each one from a kit
+inverter (sky130_fd_sc_hd) on the stepped bench supply through three RC sections that hold the line's
+other 63 loads and its wire. The datasheet (section 4) lists the line estimates.
 
 ## 3. Frame
 
-A frame lasts 1 us. Times in the next table are from the frame start, and t0 = 310 ns is the end of
-the excitation.
+A frame lasts 1 us. Times in the next table are the pattern generator's, from the frame start, and
+t0 = 310 ns is the end of the excitation. Each line follows after its driver's delay and edge.
 
 | Event | Time |
 |---|---|
-| shr and shs rise, PGA resets and Cin tracks col | 0 |
+| shr and shs rise, PGA resets and Cin tracks col, sel_b low selects the row | 0 |
 | rst_b low, storage reset | 20 to 120 ns |
 | shr falls, reset sample | 300 ns |
 | gate rises, gate_b falls 0.5 ns later (gate opens) | t0 + 2 ns (N1), t0 + 7 ns (N2) |
 | gate_b rises (gate closes), gate falls 2 ns later | 15 ns after opening |
 | shs falls, signal sample, out holds | 750 ns |
+| sel_b rises, row released | 770 ns |
 | next stage reads out | 800 to 980 ns |
 
-Edges are 0.3 ns on gate and gate_b and 1 ns elsewhere, each through 100 ohm. At the falling edge of
-shs the PGA's own driver chain opens the sampling switch XSB first, at the virtual-ground level, and the
-input transmission gate 2.0 to 3.8 ns later, so the input gate's charge stays off Cf.
+At the falling edge of shs the PGA's own driver chain opens the sampling switch XSB first, at the
+virtual-ground level, and the input transmission gate 2.0 to 3.8 ns later, so the input gate's charge
+stays off Cf.
 
 ## 4. Results
 
@@ -193,14 +197,17 @@ The tests of the measurement code run with:
 
     make test
 
+Both commands first install the Python packages of `requirements.txt` (once, with pip),
+and `make frame` builds the PGA's GDS, which every column testbench simulates as its extraction.
+
 The long records of the model (lifetime error over decays of 1 to 20 ns and gate spacings of 2 to
 10 ns, the transfer curves of both ranges, the lifetime's spread against N1) and the transistors'
 lifetimes of five decays are made by `make records CORNER=tt`, outside CI, and kept in
 `doc/records/tt.txt`.
 
 Other targets are `make gmid` (sizing tables into `sizing/tables`), `make layout` (the PGA's GDS),
-`make sim BENCH=gain CORNER=ss_cold` (one testbench at one corner), `make signoff` (the column's
-sign-off), `make review` (the design-review runs, logged under `build/review`) and `make crossings`
+`make sim BENCH=gain CORNER=ss_cold` (one testbench at one corner), `make signoff` (every
+configuration, the PGA's and the column's), `make review` (the design-review runs, logged under `build/review`) and `make crossings`
 (every block and row testbench at six crossings of the specification's ranges, outside CI). CI runs
 `.ci/run`, which installs the Python packages, runs `make test`, rebuilds the sizing tables and the PGA's
 GDS, runs `signoff run` whole on `signoff/pga.toml` and `signoff/peplix.toml`, and prints the pending
