@@ -32,7 +32,7 @@ xrlocal  iref       vbnc_local vss  sky130_fd_pr__res_high_po_0p35 l=10
 * the tail current and the column load between the next frame's samples
 * (2.68 mV at x4, tt). About 340 kohm leaves 5% of it on iref, and vbnc then
 * recovers in about 1.7 us, which moves only the cascodes' drain level. The
-* split costs settling_x4 about 17 ns at ss_hot (219.6 to 236.6 ns).
+* split costs settling_x4 about 14 ns at ss_hot (213.1 to 227.4 ns).
 xrvbnc1  iref       vbnc_tap   vss  sky130_fd_pr__res_high_po_0p35 l=150
 xrvbnc2  vbnc_tap   vbnc       vss  sky130_fd_pr__res_high_po_0p35 l=150
 
