@@ -21,6 +21,8 @@ xtop   vdd 0 pd gate gate_b rst_b sel_b shr shs gain4 vcm iref out
 xparts vdd lit gain4 vcm iref out  columnparts range4={range4} i0={i0} tau={tau} t0={t0} ibg={ibg}
 +      ip={ip} tp={tp} wp={wp} vcmlevel={vcmlevel}
 vpd    pd lit 0
+xlines vdd gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b  columnlines
++      topen={topen} tshs={tshs} selstep={selstep} tselstep={tselstep}
 
 * other rows under the same light
 * With the whole column lit, each of the other rows' drains draws what the
@@ -28,8 +30,6 @@ vpd    pd lit 0
 * are drawn from the drain supply inside the top level, after its strap.
 vwindow window 0 pulse(1 0 {topen-0.6n} 0.1n 0.1n {999.8n-topen} 1u)
 bothers xtop.vdrain 0 i = {rows} * i(vpd) * v(window)
-xlines vdd gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b  columnlines
-+      topen={topen} tshs={tshs} selstep={selstep} tselstep={tselstep}
 .ends column
 
 * ---------------------------------------------------------------------------
