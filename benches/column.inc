@@ -12,7 +12,7 @@
 .include ../spice/peplix.spice
 
 * ---------------------------------------------------------------------------
-* column with lines of its own
+* column
 * ---------------------------------------------------------------------------
 .subckt column vdd out range4=1 topen=312.5n tshs=750n i0=0 tau=4.3n t0=310n ibg=20p ip=0 tp=0 wp=1n
 + vcmlevel=0.6 selstep=0 tselstep=350n rows=0
@@ -31,20 +31,6 @@ xlines vdd gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows
 vwindow window 0 pulse(1 0 {topen-0.6n} 0.1n 0.1n {999.8n-topen} 1u)
 bothers xtop.vdrain 0 i = {rows} * i(vpd) * v(window)
 .ends column
-
-* ---------------------------------------------------------------------------
-* column on shared lines
-* ---------------------------------------------------------------------------
-* Columns of one testbench that run the same frame share one columnlines
-* instance of multiplicity N, whose drivers and line loads are then N times
-* those of one column, so every column sees the edges of lines of its own.
-.subckt columnbody vdd out gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b
-+ range4=1 i0=0 tau=4.3n t0=310n ibg=20p ip=0 tp=0 wp=1n vcmlevel=0.6
-xtop   vdd 0 pd gate gate_b rst_b sel_b shr shs gain4 vcm iref out
-+      rows_gate rows_gate_b rows_rst_b rows_sel_b  peplix
-xparts vdd pd gain4 vcm iref out  columnparts range4={range4} i0={i0} tau={tau} t0={t0} ibg={ibg}
-+      ip={ip} tp={tp} wp={wp} vcmlevel={vcmlevel}
-.ends columnbody
 
 * ---------------------------------------------------------------------------
 * photodiode, next stage, references and range line

@@ -13,12 +13,8 @@ PEPLIX gain testbench: CDS gain of both ranges
 
 vdd vdd 0 {vdd}
 
-* both ranges on one set of frame lines
-xlines vdd gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnlines m=2
-x4 vdd out4 gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody
-+  range4=1 ip=14u tp=1316n
-x1 vdd out1 gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody
-+  range4=0 ip=56u tp=1316n
+x4 vdd out4 column range4=1 ip=14u tp=1316n
+x1 vdd out1 column range4=0 ip=56u tp=1316n
 
 .control
 set num_threads=1

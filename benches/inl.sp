@@ -11,32 +11,29 @@ PEPLIX INL testbench: nine levels in each range
 
 vdd vdd 0 {vdd}
 
-* one set of frame lines for all 18 columns
-xlines vdd gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnlines m=18
-
 * x4
 .param full4=40u
-xl4_0 vdd o4_0 gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody range4=1 ip={full4*0/8} tp=316n
-xl4_1 vdd o4_1 gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody range4=1 ip={full4*1/8} tp=316n
-xl4_2 vdd o4_2 gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody range4=1 ip={full4*2/8} tp=316n
-xl4_3 vdd o4_3 gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody range4=1 ip={full4*3/8} tp=316n
-xl4_4 vdd o4_4 gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody range4=1 ip={full4*4/8} tp=316n
-xl4_5 vdd o4_5 gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody range4=1 ip={full4*5/8} tp=316n
-xl4_6 vdd o4_6 gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody range4=1 ip={full4*6/8} tp=316n
-xl4_7 vdd o4_7 gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody range4=1 ip={full4*7/8} tp=316n
-xl4_8 vdd o4_8 gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody range4=1 ip={full4*8/8} tp=316n
+xl4_0 vdd o4_0 column range4=1 ip={full4*0/8} tp=316n
+xl4_1 vdd o4_1 column range4=1 ip={full4*1/8} tp=316n
+xl4_2 vdd o4_2 column range4=1 ip={full4*2/8} tp=316n
+xl4_3 vdd o4_3 column range4=1 ip={full4*3/8} tp=316n
+xl4_4 vdd o4_4 column range4=1 ip={full4*4/8} tp=316n
+xl4_5 vdd o4_5 column range4=1 ip={full4*5/8} tp=316n
+xl4_6 vdd o4_6 column range4=1 ip={full4*6/8} tp=316n
+xl4_7 vdd o4_7 column range4=1 ip={full4*7/8} tp=316n
+xl4_8 vdd o4_8 column range4=1 ip={full4*8/8} tp=316n
 
 * x1
 .param full1=160u
-xl1_0 vdd o1_0 gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody range4=0 ip={full1*0/8} tp=316n
-xl1_1 vdd o1_1 gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody range4=0 ip={full1*1/8} tp=316n
-xl1_2 vdd o1_2 gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody range4=0 ip={full1*2/8} tp=316n
-xl1_3 vdd o1_3 gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody range4=0 ip={full1*3/8} tp=316n
-xl1_4 vdd o1_4 gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody range4=0 ip={full1*4/8} tp=316n
-xl1_5 vdd o1_5 gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody range4=0 ip={full1*5/8} tp=316n
-xl1_6 vdd o1_6 gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody range4=0 ip={full1*6/8} tp=316n
-xl1_7 vdd o1_7 gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody range4=0 ip={full1*7/8} tp=316n
-xl1_8 vdd o1_8 gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody range4=0 ip={full1*8/8} tp=316n
+xl1_0 vdd o1_0 column range4=0 ip={full1*0/8} tp=316n
+xl1_1 vdd o1_1 column range4=0 ip={full1*1/8} tp=316n
+xl1_2 vdd o1_2 column range4=0 ip={full1*2/8} tp=316n
+xl1_3 vdd o1_3 column range4=0 ip={full1*3/8} tp=316n
+xl1_4 vdd o1_4 column range4=0 ip={full1*4/8} tp=316n
+xl1_5 vdd o1_5 column range4=0 ip={full1*5/8} tp=316n
+xl1_6 vdd o1_6 column range4=0 ip={full1*6/8} tp=316n
+xl1_7 vdd o1_7 column range4=0 ip={full1*7/8} tp=316n
+xl1_8 vdd o1_8 column range4=0 ip={full1*8/8} tp=316n
 
 .control
 set num_threads=1

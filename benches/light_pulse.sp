@@ -10,14 +10,9 @@ PEPLIX light-pulse testbench: drain rejection before the gate
 
 vdd vdd 0 {vdd}
 
-* three columns on one set of frame lines
-xlines vdd gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnlines m=3
-xdark  vdd outd gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody
-+      range4=1
-xin    vdd outi gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody
-+      range4=1 ip=14u tp=316n
-xearly vdd oute gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody
-+      range4=1 ip=14u tp=309.5n
+xdark  vdd outd column range4=1
+xin    vdd outi column range4=1 ip=14u tp=316n
+xearly vdd oute column range4=1 ip=14u tp=309.5n
 
 .control
 set num_threads=1
