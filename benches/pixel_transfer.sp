@@ -2,7 +2,7 @@ PEPLIX pixel transfer testbench: photocharge left on pd at x1 full scale
 * ---------------------------------------------------------------------------
 * pixel_transfer.sp  charge transfer through the gate switch at x1
 * ---------------------------------------------------------------------------
-* Two x1 columns and a dark one share one set of frame lines. The two take
+* Two x1 columns and a dark one run the same frame. The two take
 * x1 full scale inside the gate, one as a 1 ns light pulse and one as a
 * 1 ns fluorescence decay starting 0.5 ns after gate_b has fallen, where its
 * peak current meets the gate switch. Two runs first scale each to a 0.5 V
@@ -18,19 +18,16 @@ vdd vdd 0 {vdd}
 
 .param pulse=130u decay=130u
 
-xlines vdd gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnlines m=3
-xdark  vdd outd gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody range4=0
-xpulse vdd outp gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody range4=0
-+      ip={pulse} tp=316n
-xdecay vdd outf gate gate_b rst_b sel_b shr shs rows_gate rows_gate_b rows_rst_b rows_sel_b columnbody range4=0
-+      i0={decay} tau=1n t0=313n
+xdark  vdd outd column range4=0
+xpulse vdd outp column range4=0 ip={pulse} tp=316n
+xdecay vdd outf column range4=0 i0={decay} tau=1n t0=313n
 
 .control
 set num_threads=1
 * A run can stop with a time step too small when the pulse ends while pd
 * sits at -0.1 V, where the kit diode's sidewall charge changes form
 * (fc x php). pd is then below 0 V, so that size fails pd_lowest anyway.
-save v(vdd) v(gate_b) v(outd) v(outp) v(outf)
+save v(vdd) v(xpulse.gate_b) v(outd) v(outp) v(outf)
 + v(xdark.pd) v(xdark.xtop.xpixel.store)
 + v(xpulse.pd) v(xpulse.xtop.xpixel.store)
 + v(xdecay.pd) v(xdecay.xtop.xpixel.store)
@@ -81,7 +78,7 @@ echo "pd_min_v = $&lowest"
 
 * charge left on pd as gate_b crosses mid-level, less the dark column's
 * difference there, which is gate_b's own coupling and no photocharge
-let middle = v(gate_b) - level / 2
+let middle = v(xpulse.gate_b) - level / 2
 meas tran close when middle=0 rise=1 from=320n to=340n
 meas tran stored find v(xdark.xtop.xpixel.store) at=$&close
 meas tran pdd find v(xdark.pd) at=$&close

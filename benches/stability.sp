@@ -22,7 +22,7 @@ xrail  vdd vss vpix                    rail
 rdrain vdd    vdrain sky130_fd_pr__res_generic_m3 w=2 l=600
 xcdrain vdrain vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xpixel vdrain vpix vss pd gate gate_b rst_b sel_b col  pixel
-xrows  vdrain vpix vss rows_pd rows_gate rows_gate_b rows_rst_b rows_sel_b col  pixel  m=63
+xrows  vdrain vpix vss rows_pd rows_gate rows_gate_b rows_rst_b rows_sel_b col  pixel  rows=63
 xload  col vbn vss  column_load
 ccol   col vss 0.36p
 xpga   vdd vss col shr shs gain4 vcm vbn vbnc vbp vbpc out fb  pga

@@ -2,8 +2,8 @@
 * peplix.spice  PEPLIX column top level
 * ---------------------------------------------------------------------------
 * The other 63 rows of the column are one pixel instance of multiplicity 63
-* on row lines of their own (rows_*), so their followers, floating drains and
-* storage nodes load the column line as transistors.
+* (rows=63) on row lines of their own (rows_*), so their followers, floating
+* drains and storage nodes load the column line as transistors.
 
 .subckt peplix vdd vss pd gate gate_b rst_b sel_b shr shs gain4 vcm iref out
 + rows_gate rows_gate_b rows_rst_b rows_sel_b
@@ -30,7 +30,7 @@ xcdrain vdrain vss    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * selected pixel and the other rows
 xpixel vdrain vpix vss pd gate gate_b rst_b sel_b col  pixel
-xrows  vdrain vpix vss rows_pd rows_gate rows_gate_b rows_rst_b rows_sel_b col  pixel  m=63
+xrows  vdrain vpix vss rows_pd rows_gate rows_gate_b rows_rst_b rows_sel_b col  pixel  rows=63
 
 * column line
 xload  col vbn vss  column_load
