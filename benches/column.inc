@@ -75,13 +75,13 @@ vselect vselect vdd pwl(0 0 {tselstep} 0 {tselstep+1n} {selstep})
 * pixels at a 15 um pitch on metal 1 (about 0.15 pF and 150 ohm). The PGA
 * lines cross 64 PGAs of 193 um on metal 3 (about 1.9 pF and 300 ohm).
 * gate      XMD gate and overlap, 3.5 fF
-* gate_b    XMG, 2.2 fF
+* gate_b    XMG, 3.3 fF
 * rst_b     XMR, 2.9 fF
 * sel_b     select 8/0.15, 14 fF
 * shr       PGA reset switch and driver, 10.5 fF
 * shs       PGA signal driver, 5 fF
 xdgate pgate gate   vdd     0 fastline cline=0.4p  rline=150
-xdgb   pgb   gate_b vdd     0 fastline cline=0.3p  rline=150
+xdgb   pgb   gate_b vdd     0 fastline cline=0.35p rline=150
 xdrst  prst  rst_b  vdd     0 rowline  cline=0.35p rline=150
 xdsel  psel  sel_b  vselect 0 rowline  cline=1.05p rline=150
 xdshr  pshr  shr    vdd     0 fastline cline=2.5p  rline=300

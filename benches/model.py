@@ -102,7 +102,7 @@ vgbalone  dgbalone 0 0
 vrstalone drstalone 0 pwl(0 0 20n 0 21n {{vdd}} 120n {{vdd}} 121n 0)
 vselalone dselalone 0 {{vdd}}
 xgalone   dgalone   gate_alone vdd 0 fastline cline=0.4p  rline=150
-xgbalone  dgbalone  gb_alone vdd 0 fastline cline=0.3p  rline=150
+xgbalone  dgbalone  gb_alone vdd 0 fastline cline=0.35p rline=150
 xrstalone drstalone rst_alone vdd 0 rowline  cline=0.35p rline=150
 xselalone dselalone sel_alone vdd 0 rowline  cline=1.05p rline=150
 
@@ -116,7 +116,7 @@ vgbjoined  dgbjoined 0 pwl(0 0 150n 0 151n {{vdd}})
 vrstjoined drstjoined 0 pwl(0 0 20n 0 21n {{vdd}} 120n {{vdd}} 121n 0)
 vseljoined dseljoined 0 {{vdd}}
 xgjoined   dgjoined   gate_joined vdd 0 fastline cline=0.4p  rline=150
-xgbjoined  dgbjoined  gb_joined vdd 0 fastline cline=0.3p  rline=150
+xgbjoined  dgbjoined  gb_joined vdd 0 fastline cline=0.35p rline=150
 xrstjoined drstjoined rst_joined vdd 0 rowline  cline=0.35p rline=150
 xseljoined dseljoined sel_joined vdd 0 rowline  cline=1.05p rline=150
 
@@ -132,7 +132,7 @@ vgbfollow  dgbfollow 0 {{vdd}}
 vrstfollow drstfollow 0 0
 vselfollow dselfollow 0 {{vdd}}
 xgfollow   dgfollow   gate_follower vdd 0 fastline cline=0.4p  rline=150
-xgbfollow  dgbfollow  gb_follower vdd 0 fastline cline=0.3p  rline=150
+xgbfollow  dgbfollow  gb_follower vdd 0 fastline cline=0.35p rline=150
 xrstfollow drstfollow rst_follower vdd 0 rowline  cline=0.35p rline=150
 xselfollow dselfollow sel_follower vdd 0 rowline  cline=1.05p rline=150
 

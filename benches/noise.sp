@@ -30,7 +30,7 @@ xdsel  pon   sel_b       vdd 0 rowline  cline=1.05p rline=150
 vpgate pgate 0 0
 vpgb   pgb   0 {vdd}
 xdgate pgate gate        vdd 0 fastline cline=0.4p  rline=150
-xdgb   pgb   gate_b      vdd 0 fastline cline=0.3p  rline=150
+xdgb   pgb   gate_b      vdd 0 fastline cline=0.35p rline=150
 xrgate pon   rows_gate   vdd 0 idleline cline=0.15p rline=150
 xrgb   poff  rows_gate_b vdd 0 idleline cline=0.15p rline=150
 xrrst  pon   rows_rst_b  vdd 0 idleline cline=0.15p rline=150

@@ -40,7 +40,7 @@ Vgb    gb_clock   0 PWL(0 0 {topen} 0 {topen+0.1n} {vdd} {topen+15n} {vdd} {tope
 Vsel   sel_clock  0 DC {vdd}
 Xdrst  rst_clock  rst_b  vdd vss rowline  cline=0.35p rline=150
 Xdgate gate_clock gate   vdd vss fastline cline=0.4p  rline=150
-Xdgb   gb_clock   gate_b vdd vss fastline cline=0.3p  rline=150
+Xdgb   gb_clock   gate_b vdd vss fastline cline=0.35p rline=150
 Xdsel  sel_clock  sel_b  vdd vss rowline  cline=1.05p rline=150
 
 .control

@@ -19,7 +19,7 @@ Rvcm  vcmsrc vcm 100
 * static controls from the line drivers, which power up with the supply and
 * invert
 Xdgate vdd  gate        vdd 0 fastline cline=0.4p  rline=150
-Xdgb   0    gate_b      vdd 0 fastline cline=0.3p  rline=150
+Xdgb   0    gate_b      vdd 0 fastline cline=0.35p rline=150
 Xdrst  vdd  rst_b       vdd 0 rowline  cline=0.35p rline=150
 Xdsel  vdd  sel_b       vdd 0 rowline  cline=1.05p rline=150
 Xdshr  0    shr         vdd 0 fastline cline=2.5p  rline=300

@@ -276,8 +276,8 @@ pitch on metal 1, and the PGA lines cross 64 PGAs of 193 um on metal 3.
    * - gate_b
      - inv_16
      - 150
-     - 0.3
-     - gate switch, 2.2 fF
+     - 0.35
+     - gate switch 1.5/0.2, 3.3 fF
    * - rst_b
      - inv_4
      - 150
