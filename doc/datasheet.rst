@@ -254,6 +254,24 @@ array and the chip around it.
    * - Power-up
      - vpix settles in up to 70 us after power-up (section 8), and frames
        before that are not valid.
+   * - Drain supply
+     - The pixels' drains, storage resets and VDD n-wells sit on the
+       column's drain supply, a metal 3 strap of 2 um along the column
+       (about 14 ohm to the far end) fed from VDD at the array's edge, with
+       one 30 x 30 um MIM unit of decoupling at the column's foot. An
+       excitation of ten times full scale on every pixel draws about 18 pC
+       through the 64 drains within 1 ns. The chip's supply network must
+       bring VDD at each column's feed back within 7 mV 1.5 ns after it,
+       because pd starts from the drain supply's level when the drain
+       releases it (0.72 V/V at the output). The testbenches feed the strap
+       from an ideal VDD.
+   * - Excitation
+     - Up to ten times full scale on every pixel of the column, ending at
+       least 2 ns before the gate opens, leaves at most 1% of full scale
+       (row excitation).
+   * - Frames after overload
+     - A dark frame after a frame ten times past full scale is within 1 mV
+       of a dark frame after dark, in both ranges (row overload_recovery).
 
 The line estimates of the testbenches are given in the next table. Each holds
 the line's other 63 loads and its wire. Row lines cross 64 pixels at a 15 um

@@ -638,3 +638,149 @@ line, to keep the simulation time down (section 9). Not checked by the
 reviewer: noise, light pulse, gain, INL, stability, the rail's pass-through,
 start-up and supply current. A sequencer that drives sel_b must hold it high
 while in reset, since a low level selects the row.
+
+A second change, the follower in an isolated p-well with its body on its
+source and the gate switch at 0.84/0.2, was written up the same way and read
+by one more reviewer with only the specification, the plan and that change.
+Its findings decided against it. Shortening the gate switch to L 0.2 raises
+its leakage at fs, 1.71 V, 70 C about 15 times (26 pA against 1.75 pA at x4
+full scale, the reviewer's deck), which the reviewer estimated would take the
+supply-step row to about 1.08 mV. The isolated wells add about 0.58 pF and
+lose gmb on the column line, which the reviewer estimated at about 270 ns of
+settling at 20 uA. The column testbenches agreed on settling (260.3 ns at
+ss_hot), so the follower keeps its body on VSS. The gate switch is 1.5/0.2,
+and the supply-step row measured at fs, 1.71 V, 70 C with it is 0.70 mV, so
+the reviewer's leakage estimate did not carry over into the row. The
+reviewer also found the deep n-well's layout cost (a pitch of at least
+11.4 um along the column) and that the kit's p-well to deep n-well diode
+ignores mult, neither of which applies now.
+
+9. Review of the real surrounding
+---------------------------------
+
+The review of the drawn PGA and the column model, and the review of the plan
+for the next stage, found the failing cases below. The ones that the next
+stage (the drawn pixel and the model's frame-level rows) covers are marked
+so. Rows are judged by ``signoff run signoff/peplix.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - At ss_cold, x1 full scale as a 1 ns pulse, pd fell to -1.15 V on a
+       bare capacitor and a fifth of the charge stayed behind the gate
+       switch.
+     - serious
+     - Kit junction diode on the bench photodiode, gate switch 1.5/0.2
+       (failures, section 6).
+     - rows pd_left and pd_lowest (pixel_transfer), swing_x1 and swing_x4
+       (inl), function_x1 (frame_x1), every corner
+   * - E2
+     - supply_step gave 5.72 mV at tt with sel's high level on the stepped
+       supply.
+     - serious
+     - PMOS row select on the follower's drain side, low to select, in its
+       own n-well on vpix (section 8).
+     - supply_step_x4 and supply_step_crossings with sel_b from a kit
+       inverter on the stepped supply; sel_share_mv printed
+   * - E3
+     - The pixel had no wire loads.
+     - serious
+     - The drawn pixel, next stage. The other 63 rows are transistors now.
+     - listed in signoff/pending (pixel_drawn)
+   * - E4
+     - A dark frame after ten times full scale read 2.69 mV off at x4, tt.
+     - serious
+     - The OTA's cascode line fed from iref through about 340 kohm, the
+       derived lines from a local copy (failures, section 5).
+     - row overload_recovery (overload), every corner
+   * - E5
+     - The bench clocks drew no supply current.
+     - serious
+     - Kit inverters on the stepped bench supply drive every line through its
+       estimated load.
+     - every column testbench; supply_current counts the drivers
+   * - E6
+     - Excitation was tested at signal size only.
+     - serious
+     - Excitation of ten times full scale on every pixel of the column, the
+       other 63 rows' drain current drawn through the drain-supply strap
+       (14 ohm) and its one MIM unit.
+     - row excitation (excitation) with drain_supply_mv printed, every
+       corner
+   * - E7
+     - The model's agreement row could not see its parameters.
+     - moderate
+     - Next stage, frame-level rows for the model.
+     - not covered yet
+   * - E8
+     - benches/model.py's measurement was untested against recorded output.
+     - moderate
+     - Next stage.
+     - not covered yet
+   * - E9
+     - The model was used outside its fit at x1.
+     - moderate
+     - Next stage.
+     - not covered yet
+   * - E10
+     - The pending list overstated attempts and understated worst figures.
+     - moderate
+     - The two plan-budget rows of the pending list now give their real
+       attempts (pre-gate step, vpix power-up). The results tables follow
+       the next release run.
+     - signoff/pending
+   * - E11
+     - vcm and iref had no stated requirements.
+     - moderate
+     - Next stage.
+     - not covered yet
+   * - E12
+     - Stability had no hold case at x1.
+     - moderate
+     - Fifth configuration in the stability testbench.
+     - row stability (pm_hold_x1 is the lowest, 66.0 deg at ss_cold)
+   * - E13
+     - A quiet reset level for the drain would carry every pixel's
+       excitation current 2 ns before the gate opens, so it conflicts with
+       E6.
+     - serious
+     - None. D2 stays as it is, a stretch row on the pending list.
+     - supply_step prints pre_gate_shift_mv
+   * - E14
+     - ``make frame`` failed on a fresh clone for want of the PGA's GDS.
+     - moderate
+     - Every simulating make target builds the GDS, both README commands
+       install the Python packages, and ``make signoff`` runs both
+       configurations.
+     - ``make test`` and ``make frame`` on a clean clone
+   * - S1
+     - No select width fits the supply-step budget with sel on VDD.
+     - serious
+     - As E2.
+     - as E2
+   * - S2
+     - Column-wide excitation moves the drain supply at pd's release.
+     - serious
+     - As E6. With the strap fed from an ideal VDD the drain supply is within
+       0.3 uV of its level at release, so the chip's supply network must
+       return VDD at each column's feed within 7 mV 1.5 ns after an
+       excitation of about 18 pC per column (datasheet, section 4).
+     - row excitation; drain_supply_mv printed
+   * - S3
+     - Gate-switch drive trades against hold leakage and supply coupling.
+     - serious
+     - One sweep at both ends (failures, section 6).
+     - pd_left, pd_lowest, supply_step_crossings
+   * - S4
+     - The supply-step table did not add up.
+     - moderate
+     - The budget stands as re-split in the plan. The storage node's share
+       is still over its 0.2% line (signoff/pending).
+     - supply_step, review_storage_coupling

@@ -326,3 +326,129 @@ Capacitance alone would need C_s of about 2.8 pF. A quiet level shared by
 both nodes removes the shift but must sit within a few tens of mV of VDD to
 keep the x1 range, and it needs a buffer for the reset charge. That is a new
 block with its own review, so the row stays missed in this design.
+
+5. Real surrounding
+-------------------
+
+The entries below were met when the testbenches gained kit-inverter line
+drivers on the stepped supply, a kit junction diode on the photodiode and the
+other 63 rows as transistors. Figures name their corner and come from
+``signoff sim signoff/peplix.toml`` with the PGA extracted and the other
+blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Failure
+     - Cause
+     - Fix
+   * - supply_step gave 5.72 mV at tt with sel's driver on the stepped
+       supply
+     - The NMOS row select worked in triode between the follower and the
+       column, so its drop followed sel's high level.
+     - PMOS select on the follower's drain side, low to select (sel_b), in an
+       n-well of its own on vpix. The share through the select's driver is
+       0 mV (sel_share_mv).
+   * - The frame testbench ran about ten times slower than before
+     - Three buf_16 on each gate line and one on every other line put 484
+       kit transistors in each column's drivers.
+     - One kit inverter per line, sized for it (inv_16 on gate, gate_b, shr
+       and shs, inv_4 on rst_b and sel_b, inv_1 on static lines), 154
+       transistors a column.
+   * - Columns that shared one set of lines scaled by ngspice's instance
+       multiplier saw edges slowed by the number of columns, and the 63
+       other rows simulated as one
+     - The multiplier does not reach kit devices inside a parameterised
+       subcircuit, while resistors and capacitors beside them were scaled.
+     - Every column has lines of its own again, and the pixel carries its
+       multiplicity (rows) on every device.
+   * - The model testbench's PGA deck gave an x4 gain error of -98.7%
+     - Its clock patterns were not inverted when the line drivers became
+       inverters, so shr and shs ran upside down.
+     - Patterns complemented, with a test on the pattern.
+   * - At x1 full scale at ss_cold a 1 ns pulse took pd to -0.35 V and left
+       1.47% of the charge on pd (gate switch 0.84/0.25)
+     - With store near 1.15 V the gate switch had about its threshold of Vsg.
+     - Gate switch 1.5/0.2: pd +0.19 V, 0.22% left, section 6.
+   * - The follower in an isolated p-well with its body on its source (one
+       attempt on the x1 transfer) kept pd at +0.11 V but settling_x4 took
+       260.3 ns at ss_hot
+     - The 64 p-well junctions (about 0.58 pF) and the lost gmb slowed the
+       column, and the follower kept only 81 mV of Vds - Vdsat at ss_hot.
+     - Not taken. A 50 uA column load brought settling to 247.8 ns with no
+       margin, so the wider gate switch was chosen instead.
+   * - A dark frame after ten times full scale read 2.68 mV off at x4 and tt
+       (3.26 mV at ss_hot)
+     - The OTA's cascode line vbnc was fed from iref through 9 kohm, so its
+       kick at the next PGA reset reached iref and every derived line, and
+       both the column load's vbn and the OTA tail moved between the samples
+       (155 ns recovery).
+     - vbnc fed from iref through about 340 kohm of kit poly and a separate
+       local line for the derived branches: 0.08 to 0.15 mV. settling_x4
+       grew by about 14 ns at ss_hot.
+   * - A 63-fold photodiode on the other rows' pd node left 0.83% of full
+       scale at tt in the excitation testbench
+     - The same multiplier fault, so the rows' drain current came from one
+       row.
+     - The other rows' drain current is one source scaled by 63 from the
+       pixel under test's, drawn from the drain supply.
+   * - Ten decoupling units on the drain supply left 0.23% of full scale at
+       tt under excitation, more than one unit
+     - The strap then recovered more slowly, so the supply was still 0.95 mV
+       low when pd was released.
+     - One 30 x 30 um MIM unit, which keeps the strap's time constant near
+       26 ps.
+
+6. Gate switch
+--------------
+
+The gate switch was sized in one sweep judged at both ends: at ss_cold, x1
+full scale as a 1 ns pulse and as a 1 ns decay, pd must stay above 0 V and
+at most 1% of the photocharge may stay on pd when the gate closes; at fs and
+ff, 1.71 V, 70 C the supply-step rows must hold. The points run on the
+present surrounding are given in the next table. The pulse is the harder
+case at every point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 23 23
+
+   * - Gate switch (W/L um), follower
+     - pd lowest at ss_cold
+     - Charge left on pd
+     - supply_step at fs_hot_low
+     - supply_step at ff_hot_low
+   * - 0.84/0.25, body on VSS
+     - -0.35 V
+     - 1.47%
+     - 0.47 mV, other rows as one
+     - 0.63 mV, other rows as one
+   * - 0.84/0.2, body on VSS
+     - -0.17 V
+     - 0.16%
+     - not run
+     - not run
+   * - 0.84/0.2, body on its source
+     - +0.11 V
+     - 0.14%
+     - not run
+     - 0.89 mV
+   * - 1.5/0.2, body on VSS (chosen)
+     - +0.19 V
+     - 0.22%
+     - 0.70 mV
+     - 0.90 mV
+   * - 2/0.25, body on VSS
+     - +0.18 V
+     - 0.38%
+     - 0.75 mV
+     - 1.00 mV, missed
+
+The first row was run before the other 63 rows carried their multiplicity
+(failures, section 5), so its supply-step figures saw one other row. The
+widest switch misses the supply-step row at ff, 1.71 V, 70 C. Of the points
+run, 1.5/0.2 alone passes both ends with the follower's body on VSS. It raises
+the held storage node's share of a supply step to 0.79% at tt, which stays
+on the pending list against its 0.2% line.
+
