@@ -349,7 +349,10 @@ Each curve below is drawn by ``python3 doc/plots.py NAME``, which runs its
 testbench through ``signoff sim`` on the column's configuration and names the
 bench, the corner and the source in the title. The PGA is extracted and the
 other blocks are schematics in every one of them. The lifetime error against
-the decay (section 6.5) is drawn from the logs of ``make records``.
+the decay (section 6.5) is drawn from the logs of ``make records``. The
+curves and the figures of sections 6.1 to 6.7 were made at commit 98a6260,
+before the row select moved to the follower's drain side and the testbenches
+gained kit-inverter lines, and were not drawn again on the present design.
 
 6.1 Frames
 ~~~~~~~~~~
@@ -547,10 +550,16 @@ larger. This scales Cin and Cf alike and leaves the gain alone.
 
 Only the PGA is drawn. The pixel, rail, column load and bias cell are
 simulated as schematics with junction areas and estimated wire loads, and the
-PGA's extraction holds capacitance and no wire resistance. The photodiode is a
-testbench model (a 40 fF capacitor and current sources), not a kit device.
-Mismatch is simulated only in the gain rows (30 samples at each of the four
-corners of the specification). Every other row runs at the corners alone.
+PGA's extraction holds capacitance and no wire resistance. The other 63 rows
+of the column are one pixel instance of multiplicity 63 with dark storage
+nodes, so a column whose other rows hold other levels loads the column line
+differently. The photodiode is a testbench model (a kit junction diode, a
+linear capacitor and current sources). The line drivers are kit inverters on
+estimated line loads. The drain supply is fed from an ideal VDD, and the
+other rows' drain current under excitation is one source scaled from the
+pixel under test's. Mismatch is simulated only in the gain rows (30 samples
+at each of the four corners of the specification). Every other row runs at
+the corners alone.
 
 The noise figure is an estimate from ``.noise`` and kT/C, not a transient
 noise simulation. The extraction carries no device names, so the PGA's
@@ -559,25 +568,27 @@ switches stay in the ``.noise`` sum and their noise is counted twice.
 The column model is fitted from static decks of the blocks, and its PGA is
 linear. It carries a little under half of the transistors' lifetime bend at
 tt (section 6.6), and it does not follow a fault that moves either pixel node's
-reset level, which is what its planted fault relies on.
+reset level, which is what its planted fault relies on. The model takes the
+gate's edges from the pattern generator, not from the lines.
 
-The pending list of the sign-off holds three figures, each missed after
-three recorded attempts (Design failures, section 4):
+The pending list of the sign-off holds three figures that are not met, with
+their attempts (Design failures, sections 4 and 6):
 
 - The stretch row supply_step_pre_gate. A 20 mV VDD step at 200 ns, before
   the gate and outside the specification's window, moves the x4 output by
-  14.4 mV at tt and 16.3 mV at ff_cold against 1 mV, through charge sharing of
-  the photodiode, which follows the step, with the held storage node. A
-  larger storage MIM brought it to 8.38 mV. A quiet reset level near VDD with
-  its own buffer would remove it, and VDD must stay quiet between the storage
-  reset and the gate until then.
-- vpix power-up, 67.6 us at ss_cold and 66.5 us at ss_hot against about
-  50 us in the plan. The power-up diode trades power-up for leakage after a
-  supply step, and a faster power-up needs a power-on reset.
-- The held storage node's share of a supply step, 0.52% at tt against the
-  0.2% line of the supply-step budget. The row it protects, supply_step_x4, is
-  met.
+  15.2 mV at tt against 1 mV, through charge sharing of the photodiode, which
+  follows the step, with the held storage node. A larger storage MIM brought
+  it to 8.38 mV. A quiet reset level for the drain would remove it but would
+  also carry every pixel's excitation current 2 ns before the gate opens, and
+  VDD must stay quiet between the storage reset and the gate until then.
+- vpix power-up, 67.6 us at ss_cold against about 50 us in the plan. The
+  power-up diode trades power-up for leakage after a supply step, and a
+  faster power-up needs a power-on reset.
+- The held storage node's share of a supply step, 0.79% at tt against the
+  0.2% line of the supply-step budget, raised by the gate switch that carries
+  x1 full scale. The rows it protects, supply_step_x4 and
+  supply_step_crossings, are met.
 
-No layout of the other blocks, resistance extraction or transient noise
-simulation exists. The case with sel on the raw supply and the vpix power-up
-are run outside sign-off only.
+The list also names the parts not built yet, the drawn pixel and the frame
+sequencer. No layout of the other blocks, resistance extraction or transient
+noise simulation exists. The vpix power-up is run outside sign-off only.

@@ -229,11 +229,12 @@ The repository is laid out as follows.
 
 ## 7. Open items
 
-`signoff/pending` lists every figure that is not met, each after three recorded attempts (design
-failures, section 4). The stretch row supply_step_pre_gate misses (14.4 mV at tt for a step before the
-gate, outside the specification's window, 8.38 mV at best with the function kept), and its fix needs a
-quiet reset level near VDD with its own buffer. vpix settles in up to 70 us after power-up against about
-50 us in the plan, and a faster power-up needs a power-on reset. The held storage node takes 0.52% of a
-supply step against the 0.2% line of the supply-step budget, although supply_step_x4 is met. Design
-failures met so far are kept in `doc/failures.rst`, and the review findings with their covering runs in
-`doc/design_review.rst`.
+`signoff/pending` lists every figure that is not met, with its attempts (design failures, sections 4
+and 6), and the parts not built yet (the drawn pixel and the frame sequencer). The stretch row
+supply_step_pre_gate misses (15.2 mV at tt for a step before the gate, outside the specification's
+window, 8.38 mV at best with the function kept), and a quiet reset level for the drain would carry every
+pixel's excitation current just before the gate. vpix settles in up to 70 us after power-up against
+about 50 us in the plan, and a faster power-up needs a power-on reset. The held storage node takes
+0.79% of a supply step against the 0.2% line of the supply-step budget, although supply_step_x4 and
+supply_step_crossings are met. Design failures met so far are kept in `doc/failures.rst`, and the
+review findings with their covering runs in `doc/design_review.rst`.
