@@ -2,7 +2,7 @@ PEPLIX INL testbench: nine levels in each range
 * ---------------------------------------------------------------------------
 * inl.sp  linearity of both ranges from the column line
 * ---------------------------------------------------------------------------
-* Nine light levels per range span a 0.5 V output swing from dark. Two first
+* Nine light levels per range span a 0.52 V output swing from dark. Two first
 * runs scale the levels to that swing at this corner. Each frame then prints
 * its column step at the sample instants and its output, and inl.py fits the
 * line.
@@ -44,8 +44,10 @@ save o4_0 o4_1 o4_2 o4_3 o4_4 o4_5 o4_6 o4_7 o4_8
 + xl1_0.xtop.col xl1_1.xtop.col xl1_2.xtop.col xl1_3.xtop.col xl1_4.xtop.col
 + xl1_5.xtop.col xl1_6.xtop.col xl1_7.xtop.col xl1_8.xtop.col
 
-* scale both ranges to a 0.5 V swing, twice, because a first guess past
-* full scale clips the x4 output and starves the x1 transfer
+* scale both ranges to a 0.52 V swing, twice, because a first guess past
+* full scale clips the x4 output and starves the x1 transfer. The target sits
+* 20 mV above full scale, so the swing rows see a range that falls short of
+* 0.5 V and not the rounding of the scaling.
 set full4 = 28u
 set full1 = 110u
 foreach round 1 2
@@ -54,8 +56,8 @@ foreach round 1 2
   meas tran high4 avg v(o4_8) from=880n to=920n
   meas tran low1 avg v(o1_0) from=880n to=920n
   meas tran high1 avg v(o1_8) from=880n to=920n
-  let scaled4 = $full4 * 0.5 / (high4 - low4)
-  let scaled1 = $full1 * 0.5 / (high1 - low1)
+  let scaled4 = $full4 * 0.52 / (high4 - low4)
+  let scaled1 = $full1 * 0.52 / (high1 - low1)
   set full4 = $&scaled4
   set full1 = $&scaled1
   alterparam full4 = $full4
