@@ -473,13 +473,16 @@ transistors' 4.252 ns, so lifetime_agreement reads 0.67%. At every corner it
 lies between 0.47% (ff_cold) and 0.92% (ss_cold). The stretch figure
 lifetime_noise is the rms error against 4.3 ns, bias included, of 2000 trials
 with seed 1, with N1 - N0 at 0.25 V and the read noise found at that corner.
-It lies between 1.39% and 1.52%, and no trial lost its lifetime. The planted
-fault that ties the storage reset to vpix puts the storage node 0.5 V below
-the photodiode before the gate. The model's decks barely move, but the
-transistors' lifetime falls to 4.118 ns at tt and 4.029 ns at ff_cold
-(``signoff sim`` of the model bench on a patched copy), so the agreement reads
-3.94% and 6.37% there and the row fails. The release run's fault check
-confirmed that the row fails with it.
+It lies between 1.39% and 1.52%, and no trial lost its lifetime. On the
+present design the agreement reads 0.11% at tt and at ss_cold (``signoff
+sim`` of the model bench). The planted fault ties the storage reset to the
+column line, so the storage node starts far below the photodiode before the
+gate. The model's decks barely move, but the transistors' lifetime falls to
+3.839 ns at tt, so the agreement reads 12.0% there and the row fails
+(``signoff sim`` of the model bench on a patched copy). The earlier fault,
+the storage reset tied to vpix, moved the agreement only to 0.52% at tt,
+0.47% at ss_hot and 1.19% at ff_cold once the row select sat on the
+follower's drain side.
 
 6.7 Long records
 ~~~~~~~~~~~~~~~~

@@ -769,7 +769,7 @@ so. Rows are judged by ``signoff run signoff/peplix.toml``.
      - Column-wide excitation moves the drain supply at pd's release.
      - serious
      - As E6. With the strap fed from an ideal VDD the drain supply is within
-       0.3 uV of its level at release, so the chip's supply network must
+       0.14 mV of its level at release (ss_hot), so the chip's supply network must
        return VDD at each column's feed within 7 mV 1.5 ns after an
        excitation of about 18 pC per column (datasheet, section 4).
      - row excitation; drain_supply_mv printed

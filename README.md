@@ -144,10 +144,11 @@ lifetime error against the decay from the model and from the transistors (`make 
 They are made by `python3 doc/plots.py`, or one at a time by naming them (`python3 doc/plots.py inl
 noise`).
 
-Three faults are planted as patches that signoff applies to a copy. Tying the follower's drain to VDD
-(`tests/faults/follower_drain_on_vdd.patch`) fails supply_step_x4. Tying the storage reset's drain to
-vpix (`tests/faults/storage_reset_on_vpix.patch`) leaves the model's equations, which reset both pixel
-nodes to VDD, and fails lifetime_agreement (3.94% at tt, 6.37% at ff_cold). Joining vg's metal 4 strip
+Three faults are planted as patches that signoff applies to a copy. Tying the row select and its
+n-well to VDD, so the follower's drain is fed from VDD (`tests/faults/follower_drain_on_vdd.patch`),
+fails supply_step_x4 (2.06 mV at tt). Tying the storage reset's drain to the column line
+(`tests/faults/storage_reset_on_col.patch`) leaves the model's equations, which reset both pixel nodes
+to VDD, and fails lifetime_agreement (12.0% at tt). Joining vg's metal 4 strip
 to fb in the layout (`tests/faults/vg_strap_unshielded.patch`) fails pga_vg_out_coupling.
 
 ## 5. Layout
