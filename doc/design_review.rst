@@ -543,7 +543,9 @@ edges (schematic).
 
 The margins run (``make review-margins``, finding D5) reads Vds - Vdsat at
 the signal extremes with the PGA on its schematic. The smallest margins at
-ss_hot and ss_cold are given below in mV.
+ss_hot and ss_cold are given below in mV, on the drain-side row select with
+the follower's body on VSS (the gate switch was 0.84/0.25 in this run, which
+does not bear on these devices).
 
 .. list-table::
    :header-rows: 1
@@ -552,11 +554,14 @@ ss_hot and ss_cold are given below in mV.
      - ss_hot
      - ss_cold
    * - follower, dark level
-     - 220
-     - 225
+     - 188
+     - 181
+   * - row select, drop at the dark level
+     - 30
+     - 43
    * - column load, x1 full scale
-     - 128
-     - 148
+     - 139
+     - 154
    * - rail cascode XMC
      - 139
      - 208
@@ -570,8 +575,8 @@ ss_hot and ss_cold are given below in mV.
      - 143
      - 197
 
-The row select works in triode by design and keeps 213 mV (ss_hot) and
-160 mV (ss_cold) of overdrive at the dark level.
+These margins were read before the OTA's cascode line moved to its own
+340 kohm feed (E4), which is not run again here.
 
 8. Review of the drain-side row select
 --------------------------------------

@@ -393,6 +393,31 @@ blocks as schematics.
        row.
      - The other rows' drain current is one source scaled by 63 from the
        pixel under test's, drawn from the drain supply.
+   * - The planted model fault (storage reset on vpix) left
+       lifetime_agreement at 0.52% at tt and 1.19% at ff_cold, inside the row
+     - It had failed the row through compression at the bottom of the
+       column's range, which the NMOS row select and the column load gave.
+       With the select on the drain side that range has room, and the
+       lifetime ratio barely moves.
+     - The planted slip is the storage reset tied to the column line, 12.0%
+       at tt.
+   * - The transfer testbench could stop with a time step too small when a
+       pulse ended with pd near -0.1 V
+     - The kit diode's sidewall charge changes form there.
+     - None needed. Only a gate switch that already fails pd_lowest reaches
+       that level, and the deck says so.
+   * - A 1 ns decay scaled on a 0.5 ns step came out 4% off its target
+     - The step was too coarse for the decay's peak.
+     - The second scaling round runs on the 0.05 ns step.
+   * - swing_x4 read 0.4992 V at ss_cold and x1 0.5703 V
+     - The first light guesses clipped x4 and starved x1, so one linear
+       scaling fell short.
+     - Guesses near full scale, two scaling rounds, and a 0.52 V target, so
+       rounding cannot fail the row.
+   * - The kit's p-well to deep n-well diode stalled the testbenches of the
+       isolated-well follower (attempt not taken)
+     - Its series resistance is 0.9 nohm.
+     - The junctions were written as their capacitances for that attempt.
    * - Ten decoupling units on the drain supply left 0.23% of full scale at
        tt under excitation, more than one unit
      - The strap then recovered more slowly, so the supply was still 0.95 mV
