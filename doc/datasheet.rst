@@ -68,7 +68,9 @@ The blocks are listed in the next table.
    * - ota
      - Single-ended folded cascode with an lvt PMOS input pair
    * - bias
-     - Cascode bias lines vbn, vbnc, vbp and vbpc derived from iref
+     - Cascode bias lines vbn, vbnc, vbp and vbpc derived from iref. The
+       OTA's cascode line vbnc is fed through about 340 kohm, so its kick at
+       a PGA reset after an overload stays off iref and the derived lines.
 
 2. Pins
 -------

@@ -39,7 +39,8 @@ The column and its testbench sources are shown below.
 ```
 
 The blocks are listed in the next table. Each is one subcircuit file in `spice/`, and
-`spice/peplix.spice` joins them.
+`spice/peplix.spice` joins them, with the pixels' drain supply (a metal 3 strap of about 14 ohm from VDD
+and one MIM unit of decoupling) and the other 63 rows as one pixel instance of multiplicity 63.
 
 | Block | File | Contents |
 |---|---|---|
@@ -48,7 +49,7 @@ The blocks are listed in the next table. Each is one subcircuit file in `spice/`
 | column_load | `spice/column_load.spice` | nfet_01v8 36/4 on vbn, about 40 uA |
 | pga | `spice/pga.spice` | lvt input transmission gate, 16 MIM units of 196 um2 (8 Cin, 2 Cf, 6 x1), top-plate sampling switch XSB between the Cin top plates and vg, NMOS-only reset and vg switches, output-side transmission gates, switch drivers with the sampling-edge chain, OTA; drawn in `layout/pga.py` |
 | ota | `spice/ota.spice` | single-ended folded cascode, pfet_01v8_lvt input pair 187/1.25 with its n-well on the tail, NMOS mirror 29/1, cascodes at L 1, about 137 uA |
-| bias | `spice/bias.spice` | wide-swing cascode lines derived in one direction from iref, each line decoupled to its own rail |
+| bias | `spice/bias.spice` | wide-swing cascode lines derived in one direction from iref, each line decoupled to its own rail; the OTA's cascode line vbnc fed from iref through about 340 kohm, apart from the local line of the derived branches |
 
 ## 2. Pins
 
@@ -103,34 +104,49 @@ over 30 mismatch samples at each of the four corners of the specification. The c
 specification's four (tt 1.80 V 27 C, ss_hot 1.71 V 70 C, ff_cold 1.89 V 0 C, ss_cold 1.71 V 0 C) and two
 crossings held as corners (fs_hot_low and ff_hot_low, 1.71 V 70 C). Every column figure comes from a run
 in which the PGA is its extracted layout and the other blocks are schematics with estimated wire loads,
-made by `signoff run signoff/peplix.toml --release` at commit 98a6260, which ended in SIGNOFF PASS. The
-last two rows come from `signoff run signoff/pga.toml --release` on the PGA alone, extracted, which also
-ended in SIGNOFF PASS. The datasheet's table (section 5) adds the typical figure of every row.
+the other 63 rows are transistors and every line is driven by a kit inverter. They were made by
+`signoff run signoff/peplix.toml` inside `.ci/run` on a clean clone of commit 95e7ecf, in which every row
+passed. The last two rows come from `signoff run signoff/pga.toml` in the same run, on the PGA alone,
+extracted, which ended in SIGNOFF PASS. The datasheet's table (section 5) adds the typical figure of
+every row.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| function_typical, lifetime of a 4.3 ns decay | 4.171 to 4.429 ns | 4.252 ns | tt | PGA extracted |
-| function_corners | 4.085 to 4.515 ns | 4.238 ns | ss_cold | PGA extracted |
-| noise_x4, input-referred, estimate | at most 800 uV rms | 239 uV rms | ff_hot_low | PGA extracted |
-| gain_x1, under mismatch | within 1% | -0.109% | ff_cold sample 20 | PGA extracted |
-| gain_x4, under mismatch | within 1% | -0.267% | ff_cold sample 25 | PGA extracted |
-| settling_x4, 0.5 V step to 0.1% | at most 250 ns | 220.3 ns | fs_hot_low | PGA extracted |
-| supply_step_x4, 20 mV square | at most 1 mV | 0.742 mV | ff_hot_low | PGA extracted |
-| light_pulse, pulse 2 ns before the gate | at most 1% | 0.0006% | ss_cold | PGA extracted |
-| inl_x1 | at most 0.5% of 0.5 V | 0.0085% | ss_cold | PGA extracted |
-| inl_x4 | at most 0.5% of 0.5 V | 0.0063% | ss_hot | PGA extracted |
-| supply_current | at most 300 uA | 226.2 uA | tt | PGA extracted |
-| stability, worst phase margin | at least 60 deg | 70.4 deg | ss_cold | PGA extracted |
-| lifetime_agreement, model against transistors | at most 3% | 0.92% | ss_cold | model, PGA extracted |
-| lifetime_noise (stretch), rms of 2000 trials | at most 5% | 1.52% | ff_hot_low | model |
-| supply_step_crossings (project row) | at most 1 mV | 0.742 mV | ff_hot_low | PGA extracted |
-| supply_step_pre_gate (project stretch row) | at most 1 mV | 16.3 mV, missed | ff_cold | PGA extracted |
-| pga_gain_x4, PGA alone | within 1% | -0.217% | ff_cold | extracted |
+| function_typical, lifetime of a 4.3 ns decay | 4.171 to 4.429 ns | 4.295 ns | tt | PGA extracted |
+| function_corners | 4.085 to 4.515 ns | 4.291 ns | fs_hot_low | PGA extracted |
+| noise_x4, input-referred, estimate | at most 800 uV rms | 242 uV rms | ff_hot_low | PGA extracted |
+| gain_x1, under mismatch | within 1% | -0.142% | ff_cold sample 23 | PGA extracted |
+| gain_x4, under mismatch | within 1% | -0.284% | ff_cold sample 1 | PGA extracted |
+| settling_x4, 0.5 V step to 0.1% | at most 250 ns | 239.1 ns | ss_hot | PGA extracted |
+| supply_step_x4, 20 mV square | at most 1 mV | 0.897 mV | ff_hot_low | PGA extracted |
+| light_pulse, pulse 2 ns before the gate | at most 1% | 0.00009% | ss_hot | PGA extracted |
+| inl_x1 | at most 0.5% of 0.5 V | 0.0074% | ss_cold | PGA extracted |
+| inl_x4 | at most 0.5% of 0.5 V | 0.0059% | ss_hot | PGA extracted |
+| supply_current | at most 300 uA | 222.0 uA | tt | PGA extracted |
+| stability, worst phase margin | at least 60 deg | 65.8 deg | ss_hot | PGA extracted |
+| lifetime_agreement, model against transistors | at most 3% | 0.18% | fs_hot_low | model, PGA extracted |
+| lifetime_noise (stretch), rms of 2000 trials | at most 5% | 1.49% | ff_hot_low | model |
+| supply_step_crossings (project row) | at most 1 mV | 0.897 mV | ff_hot_low | PGA extracted |
+| supply_step_pre_gate (project stretch row) | at most 1 mV | 16.7 mV, missed | ff_hot_low | PGA extracted |
+| overload_recovery (project row) | at most 1 mV | 0.180 mV | ss_hot | PGA extracted |
+| excitation, ten times full scale (project row) | at most 1% | 0.029% | ss_hot | PGA extracted |
+| pd_left, x1 full scale (project row) | within 1% | 0.205% | ss_cold | PGA extracted |
+| pd_lowest, x1 full scale (project row) | at least 0 V | 0.185 V | ss_cold | PGA extracted |
+| swing_x1 and swing_x4 (project rows) | at least 0.5 V | 0.520 V | every corner | PGA extracted |
+| function_x1, N1 at 90% of x1 full scale (project row) | 4.085 to 4.515 ns | 4.312 ns | ss_cold | PGA extracted |
+| pga_gain_x4, PGA alone | within 1% | -0.222% | ff_cold | extracted |
 | pga_vg_out_coupling (project row) | at most 1 fF | 0.30 fF | every corner | extracted |
 
-The gain bench prints the two terms of each range's error apart. At tt on the extracted PGA the x4
-error just before the hold is -0.196% and the hold's share +0.004%, and at x1 -0.087% and +0.031%
-(`signoff sim signoff/peplix.toml gain --corner tt --samples 0`). The noise figure is an estimate:
+The excitation testbench also prints the drain supply's move at pd's release, at most 0.15 mV
+(fs_hot_low), and the supply-step testbench prints the share of a step that passes through sel's
+driver, 0 mV at every corner.
+The swing rows read the inl testbench's top level, which is scaled to 0.52 V, so they show that each
+range reaches past 0.5 V without compression; they do not measure the largest swing.
+
+The gain bench prints the two terms of each range's error apart. At commit 98a6260, before the present
+pixel and testbench surrounding, the x4 error at tt just before the hold was -0.196% and the hold's
+share +0.004%, and at x1 -0.087% and +0.031% (`signoff sim signoff/peplix.toml gain --corner tt
+--samples 0`); that split was not printed again on the present design. The noise figure is an estimate:
 ngspice devices are silent in transient, so `.noise` of the exposure configuration is weighted by the
 CDS transfer 4 sin^2(pi f 450 ns) and the kT/C frozen at photodiode reset, gate-switch opening, storage
 reset and both samples is added with capacitances measured in the same run. The PGA's switches stay in
