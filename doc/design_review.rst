@@ -461,17 +461,20 @@ reverse.
 6. Simulation time
 ------------------
 
-One frame testbench (three columns over 1 us) takes about 60 s at tt with the
-50 ps step on the extracted PGA, and one gain run (two frames in two ranges) about 20 s on the
-extracted PGA. The gain rows run 30 mismatch samples at each of the four
-corners, 10 CPU minutes a corner. The model bench takes about 110 s a corner
-on one core (frame decks 59 s, PGA deck 32 s, pixel deck 13 s, noise deck
-2 s, trials under 1 s). A whole ``.ci/run`` in a clean clone of commit
-d976cc7 with an empty HOME took 16.0 minutes on 8 cores: 10.9 minutes for the
-column's spec group at six corners with the extracted PGA, 3.3 minutes for
-its two planted faults (the model fault reruns the model bench at every
-corner), and about 1.4 minutes for the PGA's own DRC, LVS, extraction, rows
-and planted fault. That is within the 30 minute budget of CI on this machine.
+Every column testbench now drives its lines from kit inverters (154
+transistors a column) and holds the other 63 rows as transistors, which
+makes each run two to three times slower than with the earlier ideal
+drivers. One gain run (two frames in two ranges) takes about a minute at tt,
+and the inl testbench, 18 columns over three transient runs, about 15
+minutes a corner on a loaded machine. A whole ``.ci/run`` in a clean clone of
+commit 95e7ecf with an empty HOME took 56.3 minutes on 8 cores: 45.2 minutes
+for the column's spec group at six corners with the extracted PGA, 8.7
+minutes for its two planted faults, and under 2 minutes for the PGA's own
+DRC, LVS, extraction, rows and planted fault. That is within the 120 minutes
+allowed to CI but well over the 30 minutes it aims at. Columns of one
+testbench cannot share one set of driven lines, because ngspice's instance
+multiplier does not reach the kit cells inside a parameterised subcircuit
+(Design failures, section 5).
 
 7. Review runs
 --------------
