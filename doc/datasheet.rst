@@ -581,7 +581,7 @@ their attempts (Design failures, sections 4 and 6):
 
 - The stretch row supply_step_pre_gate. A 20 mV VDD step at 200 ns, before
   the gate and outside the specification's window, moves the x4 output by
-  15.2 mV at tt against 1 mV, through charge sharing of the photodiode, which
+  15.3 mV at tt against 1 mV, through charge sharing of the photodiode, which
   follows the step, with the held storage node. A larger storage MIM brought
   it to 8.38 mV. A quiet reset level for the drain would remove it but would
   also carry every pixel's excitation current 2 ns before the gate opens, and

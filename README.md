@@ -248,7 +248,7 @@ The repository is laid out as follows.
 
 `signoff/pending` lists every figure that is not met, with its attempts (design failures, sections 4
 and 6), and the parts not built yet (the drawn pixel and the frame sequencer). The stretch row
-supply_step_pre_gate misses (15.2 mV at tt for a step before the gate, outside the specification's
+supply_step_pre_gate misses (15.3 mV at tt for a step before the gate, outside the specification's
 window, 8.38 mV at best with the function kept), and a quiet reset level for the drain would carry every
 pixel's excitation current just before the gate. vpix settles in up to 70 us after power-up against
 about 50 us in the plan, and a faster power-up needs a power-on reset. The held storage node takes
