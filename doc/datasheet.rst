@@ -128,7 +128,7 @@ VDD.
    * - out
      - analog output
      - vcm + G (V_col at the reset sample - V_col at the signal sample),
-       drives 1 pF
+       must be loaded by 1 pF
 
 The other 63 rows of the column are one pixel instance of multiplicity 63 in
 the top level. Their row lines are the pins rows_gate, rows_gate_b, rows_rst_b
@@ -241,7 +241,9 @@ array and the chip around it.
        noise gain C_vg / Cf, which the noise bench read as 5.05 at x4 and tt.
    * - Output load
      - 1 pF and nothing else in the testbenches, read between 800 and 980 ns.
-       Settling is specified into that load.
+       Settling is specified into that load. A lighter load lowers the phase
+       margin of the amplifier loop in hold and can take it below the
+       specification's 60 deg, so out must see 1 pF and no less.
    * - Range
      - gain4 is static in every testbench, so a range change is specified only
        before a frame starts.

@@ -792,3 +792,9 @@ so. Rows are judged by ``signoff run signoff/peplix.toml``.
      - The budget stands as re-split in the plan. The storage node's share
        is still over its 0.2% line (signoff/pending).
      - supply_step, review_storage_coupling
+   * - E15
+     - Found later by a load sweep on out: a load under 1 pF can take the
+       hold loop below the stability row.
+     - moderate
+     - Datasheet and README: out must be loaded by 1 pF.
+     - row stability at 1 pF

@@ -66,7 +66,7 @@ The pins of the column are listed below. Clock levels are 0 and VDD.
 | gain4 | Static range select, high for x4 and low for x1 |
 | vcm | Common-mode reference, 0.60 V |
 | iref | Reference current, 10 uA, counted in the supply current |
-| out | CDS output, vcm + G (V_col at reset sample - V_col at signal sample), drives 1 pF |
+| out | CDS output, vcm + G (V_col at reset sample - V_col at signal sample), must be loaded by 1 pF |
 | rows_gate, rows_gate_b, rows_rst_b, rows_sel_b | Row lines of the other 63 rows, one pixel instance of multiplicity 63 in the top level |
 
 Inside the column the PGA has one more port, fb, which carries the Cf bottom plates, the reset switch
